@@ -1,0 +1,213 @@
+"""Whole generator at one corner: trim search, then the hop sequence with the prescaler check."""
+
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waves  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CARRIERS = {1: 3432e6, 2: 3960e6, 3: 4488e6}
+BANDS = (1, 2, 3)
+LAST_CODE = 31
+
+# trim runs: band selected in each dwell, its start and end, and the window read (s)
+TRIM_DWELLS = [(1, 0.0, 14e-9, 8e-9), (2, 14e-9, 22e-9, 17e-9), (3, 22e-9, 30e-9, 25e-9)]
+
+# hop run: start-up on band 1, then the sequence 1, 2, 3, 1, 3, 2, 1 in dwells of 8 ns
+FIRST_DWELL = 20e-9
+DWELL = 8e-9
+SEQUENCE = (1, 2, 3, 1, 3, 2, 1)
+SETTLED_FROM = 5e-9
+
+# The calibration FSM waits four reference cycles after raising pre_en before it counts.
+REFERENCE = 66e6
+PRESCALER_WAIT = 4 / REFERENCE
+DIVIDED_CYCLES = 3
+PRESCALE = 32
+
+
+def hop_edges():
+    """Times of the select edges of the six hops, and the band that each one selects."""
+    return [(FIRST_DWELL + (index - 1) * DWELL, band) for index, band in enumerate(SEQUENCE) if index > 0]
+
+
+def dwell_windows():
+    """Each dwell of the hop run as (band, start, end)."""
+    starts = [0.0] + [edge for edge, _ in hop_edges()]
+    ends = starts[1:] + [FIRST_DWELL + (len(SEQUENCE) - 1) * DWELL]
+    return list(zip(SEQUENCE, starts, ends))
+
+
+def select_waves(dwells, vdd):
+    """PWL text of each band's select for a list of (band, start, end) dwells, with 100 ps edges."""
+    edge = 100e-12
+    found = {}
+    for band in BANDS:
+        points = [(0.0, vdd if dwells[0][0] == band else 0.0)]
+        for selected, start, _ in dwells[1:]:
+            level = vdd if selected == band else 0.0
+            if level != points[-1][1]:
+                points += [(start, points[-1][1]), (start + edge, level)]
+        found[band] = " ".join(f"{time:.4g} {level:.4g}" for time, level in points)
+    return found
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def deck(codes, dwells, stop, vdd, header, netlist, pre_en_at=None, name="run"):
+    """The whole generator with its mixer load, selects through 1 kohm and codes held through 1 kohm."""
+    selects = select_waves(dwells, vdd)
+    pre_en = f"pwl(0 0 {pre_en_at:.4g} 0 {pre_en_at + 100e-12:.4g} {vdd})" if pre_en_at is not None else "0"
+    lines = [f"* {name}", f'.include "{header}"', f'.include "{netlist}"',
+             f'.include "{ROOT}/circuits/hopgen.spice"', f'.include "{ROOT}/benches/mixer_quad.spice"',
+             "vdd vdd 0 {vdd}", "vmix vmix 0 {vdd}", "vhigh high 0 {vdd}", "iref vdd ibias 100u"]
+    for band in BANDS:
+        lines += [f"vs{band} s{band} 0 pwl({selects[band]})", f"rs{band} s{band} sel{band} 1k",
+                  f"rcs{band} cal_sel{band} 0 1k"]
+        for bit, level in enumerate(bits(codes[band])):
+            lines.append(f"rc{band}{bit} code{band}_{bit} {'high' if level else '0'} 1k")
+    lines += ["rcb cal_busy 0 1k", f"vpe pe 0 {pre_en}", "rpe pe pre_en 1k",
+              "xgen vdd 0 ibias sel1 sel2 sel3 cal_sel1 cal_sel2 cal_sel3 cal_busy "
+              + " ".join(f"code{band}_{bit}" for band in BANDS for bit in range(5)) + " pre_en lo_p lo_n div_out hopgen",
+              "xmix vmix 0 lo_p lo_n mixer_quad", "xload div_out div_load vdd 0 counter_input"]
+    lines += [".subckt counter_input in out vdd vss",
+              "xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+              "xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88",
+              ".ends counter_input"]
+    lines += [f".ic v(xgen.tank{band}_p)={{vdd+0.02}} v(xgen.tank{band}_n)={{vdd-0.02}}" for band in BANDS]
+    lines += [f".tran 2p {stop:.4g} 0 2p", ".control",
+              "save v(lo_p) v(lo_n) v(sel1) v(sel2) v(sel3) v(div_out) i(vdd)", "run",
+              "set wr_singlescale", "set wr_vecnames", "let lo = v(lo_p) - v(lo_n)", "let supply = -i(vdd)",
+              f"wrdata {name}.txt lo sel1 sel2 sel3 div_out supply", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(codes, dwells, stop, environment, name, pre_en_at=None):
+    folder = environment["SIGNOFF_DIR"]
+    vdd = float(environment["SIGNOFF_VDD"])
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as stream:
+        stream.write(deck(codes, dwells, stop, vdd, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+                          pre_en_at, name))
+    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"{name}.log"), "w") as stream:
+        stream.write(done.stdout + done.stderr)
+    failed = [line for line in (done.stdout + done.stderr).split("\n")
+              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    if done.returncode or failed:
+        raise waves.MeasureError(f"ngspice failed in {name}: {(failed or ['exit code %d' % done.returncode])[0]}")
+    return waves.read_wrdata(os.path.join(folder, f"{name}.txt"), ["lo", "sel1", "sel2", "sel3", "div_out", "supply"])
+
+
+def trim_frequencies(codes, environment, name):
+    data = simulate(codes, [(band, start, end) for band, start, end, _ in TRIM_DWELLS], TRIM_DWELLS[-1][2],
+                    environment, name)
+    return {band: waves.frequency(data["time"], data["lo"], start, end) for band, _, end, start in TRIM_DWELLS}
+
+
+def error_pct(hertz, band):
+    return 100 * (hertz - CARRIERS[band]) / CARRIERS[band]
+
+
+def predict(low, high, band):
+    """The code nearest the carrier if 1/f^2 is linear in code, from the ends of the bank."""
+    target = CARRIERS[band] ** -2
+    share = (target - low ** -2) / (high ** -2 - low ** -2)
+    return min(LAST_CODE, max(0, round(share * LAST_CODE)))
+
+
+def trim(environment, log):
+    """Nearest code of each oscillator, each measured while selected. Returns codes and their errors in %."""
+    low = trim_frequencies({band: 0 for band in BANDS}, environment, "trim_code0")
+    high = trim_frequencies({band: LAST_CODE for band in BANDS}, environment, "trim_code31")
+    tried = {band: {0: error_pct(low[band], band), LAST_CODE: error_pct(high[band], band)} for band in BANDS}
+    codes = {band: predict(low[band], high[band], band) for band in BANDS}
+    for step in range(6):
+        wanted = {band: codes[band] for band in BANDS if codes[band] not in tried[band]}
+        if not wanted:
+            break
+        measured = trim_frequencies(codes, environment, f"trim_step{step}")
+        for band in wanted:
+            tried[band][codes[band]] = error_pct(measured[band], band)
+        for band in BANDS:
+            code = codes[band]
+            # a high frequency wants more capacitance, so a higher code
+            toward = code + 1 if tried[band][code] > 0 else code - 1
+            if 0 <= toward <= LAST_CODE and toward not in tried[band]:
+                codes[band] = toward
+            else:
+                codes[band] = min(tried[band], key=lambda known: abs(tried[band][known]))
+    codes = {band: min(tried[band], key=lambda known: abs(tried[band][known])) for band in BANDS}
+    for band in BANDS:
+        log(f"band {band}: " + ", ".join(f"code {code} {tried[band][code]:+.3f}%" for code in sorted(tried[band])))
+    return codes, {band: tried[band][codes[band]] for band in BANDS}
+
+
+def analyse_hops(data, vdd):
+    """Figures of the hop run: carrier error, hop errors at 1 and 2 ns, least swing and power."""
+    time, lo = data["time"], data["lo"]
+    figures = {"carrier_error_pct": 0.0, "swing_mvpp": float("inf")}
+    settled = {}
+    for index, (band, start, end) in enumerate(dwell_windows()):
+        period, swing = waves.settled(time, lo, start + SETTLED_FROM if index else end - 3e-9, end)
+        settled[index] = (start, end, period)
+        figures["carrier_error_pct"] = max(figures["carrier_error_pct"], abs(error_pct(1 / period, band)))
+        figures["swing_mvpp"] = min(figures["swing_mvpp"], 1000 * swing)
+    for delay, suffix in ((2e-9, ""), (1e-9, "_1ns")):
+        worst_period, worst_amplitude = 0.0, 0.0
+        for index, (moment, band) in enumerate(hop_edges(), start=1):
+            pin = waves.rising_crossings(time, data[f"sel{band}"] - vdd / 2, moment - 50e-12, moment + 1e-9)
+            if len(pin) != 1:
+                raise waves.MeasureError(f"the select of band {band} crosses half supply {len(pin)} times at the hop at {moment:.4g} s")
+            _, end, _ = settled[index]
+            period, amplitude = waves.hop_errors(time, lo, pin[0], delay, moment + SETTLED_FROM, end)
+            worst_period, worst_amplitude = max(worst_period, period), max(worst_amplitude, amplitude)
+        figures[f"hop_period{suffix}_pct"] = worst_period
+        figures[f"hop_amplitude{suffix}_pct"] = worst_amplitude
+    start, end = FIRST_DWELL - 6e-9, FIRST_DWELL
+    inside = (time >= start) & (time <= end)
+    figures["power_mw"] = 1000 * vdd * waves.numpy.trapezoid(data["supply"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    return figures
+
+
+def divided_error(data, vdd, start, stop):
+    """Carrier error in % as the calibration counter sees it, 32 times the div_out frequency against band 1's carrier.
+    A div_out that never toggles reads as a 100% error."""
+    edges = waves.rising_crossings(data["time"], data["div_out"] - vdd / 2, start, stop)
+    if len(edges) < DIVIDED_CYCLES + 1:
+        return 100.0, f"div_out gave {len(edges)} rising edges between {start:.4g} and {stop:.4g} s"
+    hertz = PRESCALE * (len(edges) - 1) / (edges[-1] - edges[0])
+    return abs(error_pct(hertz, 1)), f"div_out x 32 = {hertz / 1e6:.2f} MHz"
+
+
+def main():
+    environment = dict(os.environ)
+    vdd = float(environment["SIGNOFF_VDD"])
+    codes, errors = trim(environment, print)
+    print("trimmed codes: " + ", ".join(f"band {band} code {codes[band]}" for band in BANDS))
+
+    hop_end = FIRST_DWELL + (len(SEQUENCE) - 1) * DWELL
+    pre_en_at = hop_end
+    check_from = pre_en_at + PRESCALER_WAIT
+    stop = check_from + (DIVIDED_CYCLES + 1.5) * PRESCALE / CARRIERS[1]
+    dwells = dwell_windows() + [(1, hop_end, stop)]
+    data = simulate(codes, dwells, stop, environment, "hops", pre_en_at)
+    figures = analyse_hops(data, vdd)
+
+    divided, note = divided_error(data, vdd, check_from, stop)
+    print(f"prescaler after pre_en: {note}, error {divided:.3f}%")
+    figures["carrier_error_pct"] = max(figures["carrier_error_pct"], divided)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except waves.MeasureError as error:
+        print(f"Error: {error}")
+        sys.exit(1)

@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and arithmetic, with the kit's model files at hand. Each
+finding below is a case that the plan failed as first written, its severity, the change that the plan took,
+and the test or run that covers it now. A case whose test waits for a part that is not built yet is listed in
+``signoff/pending`` under the part's key.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With 100 fF taps, deselecting band 3 at tt grounds the tap's midpoint through M3. Each tank node then
+       sees 100 fF in place of 50 fF (3.1% more capacitance) and a shunt loss through M3, so the amplitude
+       moves 6 to 7% at tt and about 9% at ss_hot.
+     - high
+     - Taps of about 50 fF, M1 and M3 sized at ss_hot for 26 dB across the tap, and a budget of about 3% for
+       loss and detuning together.
+     - Rows amplitude_change and amplitude_change_mismatch (osc bench), which also prints the frequency step
+       between the two states.
+   * - 2
+     - A frequency taken while another band is selected is 1.6% off with finding 1 unfixed, and an isolation
+       FFT read at the selected-state frequency lands 0.8 bin off and reads 4 dB low.
+     - medium
+     - Trim, model and calibration runs select the oscillator that they measure. Isolation reads each
+       unselected oscillator at the frequency of its own tank in that dwell, with a Fourier sum at exactly
+       that frequency.
+     - Rows function and isolation (top and iso benches). Row model_agreement waits for the model.
+   * - 3
+     - A fixed vbc of 0.9 V leaves 0.1 to 0.15 V on a 3 mA combiner tail, which then carries 75 to 84% of its
+       current, and the swing at ff_cold falls to 0.27 to 0.30 V.
+     - high
+     - vbc is a replica pair device stacked on a replica tail with 0.25 V across it.
+     - Row swing at every corner and the operating-point run (``make op``).
+   * - 4
+     - lo sits near 0.32 V at ss_cold and 0.83 V at ff_cold, so a mixer quad with DC-coupled gates is off at
+       one corner and on at the other, and swing would be measured into a load that never switches.
+     - medium
+     - The benches load lo with a quad whose gates are AC coupled and biased from the mixer's own replica.
+     - Row swing (top bench) and the operating-point run.
+   * - 5
+     - The lvt switch is weakest at ss_hot, where its mobility is 0.72 of the 27 C value. Isolation loses
+       4.6 dB at each stage there, and the unselected combiner pairs pass their leak with a gain of about 1.3
+       while the selected pair limits.
+     - medium
+     - Switches sized at ss_hot, and the isolation budget counts the gain of the unselected pairs.
+     - Rows isolation, isolation_mismatch and isolation_35 at ss_hot.
+   * - 6
+     - A bank centred on code 16 needs a unit of 1.38% of the tank capacitance, so the step from code 0 to 1 is
+       0.89% at tt and 0.93% with high caps.
+     - medium
+     - The carrier lands on code 13 at tt with a unit of 1.22%, and the reset code is 13.
+     - Rows bank_step and cal_spread (model bench), which wait for the model. The top bench's trim search
+       prints the error at every code that it tries.
+   * - 7
+     - A recalibrate during an open count window lets the old window's handshake arrive after the restart, so
+       its count is taken as the first result of the new run and every later decision is a step behind.
+     - medium
+     - A rising recal closes any open window and waits for its handshake before the FSM restarts.
+     - fsm bench cases with recal in a count window, in the neighbour count and in settling. They wait for
+       the logic.
+   * - 8
+     - signoff's LVS refuses ideal elements, so estimated wire loads inside a drawn cell's schematic fail it.
+     - medium
+     - Wire loads of the cells that will be drawn sit in hopgen's netlist on their ports, and the cells'
+       schematics hold kit devices only.
+     - LVS of each drawn cell, which waits for the layouts.
+   * - 9
+     - Band 1's target sits just past code 0, 0.1% above f(0). Its count reads 415 or 416 by phase alone, so a
+       plain out-of-range test raises cal_fault on some runs.
+     - low
+     - cal_fault rises only when the end code's count misses the target by more than 1%.
+     - fsm bench case with the target just past code 0, which waits for the logic.
+   * - 10
+     - A model hop made of driver delay and gate time constant alone settles in about 0.3 ns, four to five
+       times faster than the tank amplitude recovers (2Q/w, 0.7 to 0.9 ns).
+     - low
+     - The model's hop adds a relaxation from the deselected to the selected amplitude, both taken from a
+       short transistor run at that corner.
+     - Model bench, which waits for the model.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Drawn and extracted as separate cells, the core has no wiring between cells and no coupling between
+       branches. Ten femtofarads between a 3432 MHz tank lead and the selected branch's output would put the
+       output near -24 dBc while the row still reads about -33 dBc.
+     - high
+     - One drawn core cell holds the three switches, the combiner, the follower and their routing, and is
+       checked and extracted whole. Until it is drawn, hopgen's netlist carries estimated loads and 0.5 fF
+       of coupling between neighbouring branch outputs.
+     - Rows isolation and isolation_mismatch on the extracted core, which waits for the layout.
+   * - 12
+     - No run drives the prescaler from the follower or turns it on with pre_en, so an inverted pre_en would
+       pass every row while the FSM waits for ever on the chip.
+     - medium
+     - The top bench raises pre_en after the hop sequence, waits the FSM's four settling cycles, and takes
+       32 times the div_out frequency as a carrier reading. A div_out that does not run reads as a 100%
+       carrier error.
+     - Rows function_typical and function (top bench).
+   * - 13
+     - A recalibrate just after a count window has closed, while its count is still crossing back, restarts
+       the FSM with the old toggle unconsumed, so band 3's count of 544 is compared with band 1's 416.
+     - medium
+     - recal waits whenever a count is outstanding, open window or not, and discards that count.
+     - fsm bench cases with recal on each reference cycle between window close and result, which wait for
+       the logic.
