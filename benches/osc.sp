@@ -1,0 +1,217 @@
+oscillator bench: start-up at code 31, then amplitude and frequency of each oscillator selected and deselected at code 13
+.include ../circuits/coil.spice
+
+* supplies, each coil on its own source to read the oscillator current
+vdd vdd 0 {vdd}
+vosc1 vdd_osc1 0 {vdd}
+vosc2 vdd_osc2 0 {vdd}
+vosc3 vdd_osc3 0 {vdd}
+iref vdd ibias 100u
+
+xbias vdd 0 ibias nb_vco nb_buf nb_pre vbs vbc bias
+
+* oscillators
+xcoil1 tank1_p tank1_n vdd_osc1 coil l=2.7n f0=3.432g q=10
+xcoil2 tank2_p tank2_n vdd_osc2 coil l=2.0n f0=3.96g q=10
+xcoil3 tank3_p tank3_n vdd_osc3 coil l=1.6n f0=4.488g q=10
+xvco1 vdd 0 tank1_p tank1_n nb_vco code1_0 code1_1 code1_2 code1_3 code1_4 lcvco
+xvco2 vdd 0 tank2_p tank2_n nb_vco code2_0 code2_1 code2_2 code2_3 code2_4 lcvco
+xvco3 vdd 0 tank3_p tank3_n nb_vco code3_0 code3_1 code3_2 code3_3 code3_4 lcvco
+
+* switches and the combiner that loads them
+xsw1 vdd 0 lead1_p lead1_n sw1_p sw1_n sel1 cal_sel1 cal_busy vbs hopswitch
+xsw2 vdd 0 lead2_p lead2_n sw2_p sw2_n sel2 cal_sel2 cal_busy vbs hopswitch
+xsw3 vdd 0 lead3_p lead3_n sw3_p sw3_n sel3 cal_sel3 cal_busy vbs hopswitch
+xcomb vdd 0 sw1_p sw1_n sw2_p sw2_n sw3_p sw3_n comb_p comb_n nb_buf vbc combiner
+ccombp comb_p 0 30f
+ccombn comb_n 0 30f
+
+* estimated wire loads, as in the core netlist
+rlead1p tank1_p lead1_p 0.5
+rlead1n tank1_n lead1_n 0.5
+rlead2p tank2_p lead2_p 0.5
+rlead2n tank2_n lead2_n 0.5
+rlead3p tank3_p lead3_p 0.5
+rlead3n tank3_n lead3_n 0.5
+cwt1p lead1_p 0 6f
+cwt1n lead1_n 0 6f
+cwt2p lead2_p 0 6f
+cwt2n lead2_n 0 6f
+cwt3p lead3_p 0 6f
+cwt3n lead3_n 0 6f
+cws1p sw1_p 0 10f
+cws1n sw1_n 0 10f
+cws2p sw2_p 0 10f
+cws2n sw2_n 0 10f
+cws3p sw3_p 0 10f
+cws3n sw3_n 0 10f
+cx12p sw1_p sw2_p 0.5f
+cx12n sw1_n sw2_n 0.5f
+cx23p sw2_p sw3_p 0.5f
+cx23n sw2_n sw3_n 0.5f
+
+* hop = 0 for the start-up run, 1 for the hop sequence
+.param hop = 0
+
+* bank bits through 1 kohm, code 31 for the start-up run and 13 for the hops
+vbit0 bit0 0 {vdd}
+vbit1 bit1 0 {vdd*(1-hop)}
+vbit2 bit2 0 {vdd}
+vbit3 bit3 0 {vdd}
+vbit4 bit4 0 {vdd*(1-hop)}
+rc10 bit0 code1_0 1k
+rc11 bit1 code1_1 1k
+rc12 bit2 code1_2 1k
+rc13 bit3 code1_3 1k
+rc14 bit4 code1_4 1k
+rc20 bit0 code2_0 1k
+rc21 bit1 code2_1 1k
+rc22 bit2 code2_2 1k
+rc23 bit3 code2_3 1k
+rc24 bit4 code2_4 1k
+rc30 bit0 code3_0 1k
+rc31 bit1 code3_1 1k
+rc32 bit2 code3_2 1k
+rc33 bit3 code3_3 1k
+rc34 bit4 code3_4 1k
+
+* selects through 1 kohm with 100 ps edges, all low for the start-up run
+* Band 1 is selected from 0.5 ns, band 2 from 8 ns and band 3 from 14 ns. The third
+* dwell selects band 3 through the calibration path, and sel2 stays high there to
+* show that the drivers ignore sel while cal_busy is asserted.
+vs1 s1 0 pwl(0 0 0.5n 0 0.6n {hop*vdd} 8n {hop*vdd} 8.1n 0)
+vs2 s2 0 pwl(0 0 8n 0 8.1n {hop*vdd})
+vcs3 cs3 0 pwl(0 0 14n 0 14.1n {hop*vdd})
+vcb cb 0 pwl(0 0 14n 0 14.1n {hop*vdd})
+rs1 s1 sel1 1k
+rs2 s2 sel2 1k
+rs3 sel3 0 1k
+rcs1 cal_sel1 0 1k
+rcs2 cal_sel2 0 1k
+rcs3 cs3 cal_sel3 1k
+rcb cb cal_busy 1k
+
+* 1 mV of imbalance on every tank
+.ic v(tank1_p)={vdd+0.5m} v(tank1_n)={vdd-0.5m}
+.ic v(tank2_p)={vdd+0.5m} v(tank2_n)={vdd-0.5m}
+.ic v(tank3_p)={vdd+0.5m} v(tank3_n)={vdd-0.5m}
+
+.control
+save v(vdd) v(tank1_p) v(tank1_n) v(tank2_p) v(tank2_n) v(tank3_p) v(tank3_n)
++ i(vosc1) i(vosc2) i(vosc3)
++ v(xsw1.gate1_p) v(xsw1.gate3) v(xsw1.gate2) v(xsw2.gate1_p) v(xsw2.gate3) v(xsw2.gate2)
++ v(xsw3.gate1_p) v(xsw3.gate3) v(xsw3.gate2)
+
+* start-up at code 31 with every switch off
+* Code 31 has the least loop gain. The coil loss is a series resistance, so Rp
+* grows with the square of frequency and is lowest at the bottom of the bank,
+* where every bank switch is also on and adds its own loss. Band 3 has the
+* smallest coil and the lowest Rp of the three (about 370 ohm differential).
+* The deselected state adds the shunt loss through the tap.
+tran 2p 20n 0 2p
+let tank1 = v(tank1_p) - v(tank1_n)
+let tank2 = v(tank2_p) - v(tank2_n)
+let tank3 = v(tank3_p) - v(tank3_n)
+let mag1 = abs(tank1)
+let mag2 = abs(tank2)
+let mag3 = abs(tank3)
+meas tran early1 pp tank1 from=16n to=18n
+meas tran early2 pp tank2 from=16n to=18n
+meas tran early3 pp tank3 from=16n to=18n
+meas tran settled1 pp tank1 from=18n to=20n
+meas tran settled2 pp tank2 from=18n to=20n
+meas tran settled3 pp tank3 from=18n to=20n
+let level1 = 0.45 * settled1
+let level2 = 0.45 * settled2
+let level3 = 0.45 * settled3
+meas tran start1 when mag1=$&level1 rise=1
+meas tran start2 when mag2=$&level2 rise=1
+meas tran start3 when mag3=$&level3 rise=1
+let startup_ns = 1e9 * max(start1, max(start2, start3))
+
+* A tank that still grows in the last 4 ns gives no start-up figure, so the row
+* fails instead of taking 90% of an amplitude that is not final.
+let drift = max(abs(settled1 - early1) / settled1, max(abs(settled2 - early2) / settled2, abs(settled3 - early3) / settled3))
+if drift < 0.02
+  print startup_ns
+else
+  echo "start-up not settled by 20 ns"
+end
+
+* hop sequence at code 13
+alterparam hop = 1
+reset
+tran 2p 20n 0 2p
+let tank1 = v(tank1_p) - v(tank1_n)
+let tank2 = v(tank2_p) - v(tank2_n)
+let tank3 = v(tank3_p) - v(tank3_n)
+let supply = v(vdd)
+
+* amplitude and period over the last 2 ns of each dwell
+meas tran amp1_dwell1 pp tank1 from=6n to=8n
+meas tran per1_dwell1 trig tank1 val=0 td=6n rise=1 targ tank1 val=0 td=6n rise=6
+meas tran amp2_dwell1 pp tank2 from=6n to=8n
+meas tran per2_dwell1 trig tank2 val=0 td=6n rise=1 targ tank2 val=0 td=6n rise=6
+meas tran amp3_dwell1 pp tank3 from=6n to=8n
+meas tran per3_dwell1 trig tank3 val=0 td=6n rise=1 targ tank3 val=0 td=6n rise=6
+meas tran amp1_dwell2 pp tank1 from=12n to=14n
+meas tran per1_dwell2 trig tank1 val=0 td=12n rise=1 targ tank1 val=0 td=12n rise=6
+meas tran amp2_dwell2 pp tank2 from=12n to=14n
+meas tran per2_dwell2 trig tank2 val=0 td=12n rise=1 targ tank2 val=0 td=12n rise=6
+meas tran amp3_dwell2 pp tank3 from=12n to=14n
+meas tran per3_dwell2 trig tank3 val=0 td=12n rise=1 targ tank3 val=0 td=12n rise=6
+meas tran amp1_dwell3 pp tank1 from=18n to=20n
+meas tran per1_dwell3 trig tank1 val=0 td=18n rise=1 targ tank1 val=0 td=18n rise=6
+meas tran amp2_dwell3 pp tank2 from=18n to=20n
+meas tran per2_dwell3 trig tank2 val=0 td=18n rise=1 targ tank2 val=0 td=18n rise=6
+meas tran amp3_dwell3 pp tank3 from=18n to=20n
+meas tran per3_dwell3 trig tank3 val=0 td=18n rise=1 targ tank3 val=0 td=18n rise=6
+
+* selected against deselected, worst of the two deselected dwells
+let change1 = max(abs(amp1_dwell1 - amp1_dwell2), abs(amp1_dwell1 - amp1_dwell3)) / amp1_dwell1
+let step1 = max(abs(per1_dwell1 - per1_dwell2), abs(per1_dwell1 - per1_dwell3)) / per1_dwell1
+let change2 = max(abs(amp2_dwell2 - amp2_dwell1), abs(amp2_dwell2 - amp2_dwell3)) / amp2_dwell2
+let step2 = max(abs(per2_dwell2 - per2_dwell1), abs(per2_dwell2 - per2_dwell3)) / per2_dwell2
+let change3 = max(abs(amp3_dwell3 - amp3_dwell1), abs(amp3_dwell3 - amp3_dwell2)) / amp3_dwell3
+let step3 = max(abs(per3_dwell3 - per3_dwell1), abs(per3_dwell3 - per3_dwell2)) / per3_dwell3
+let amplitude_change_pct = 100 * max(change1, max(change2, change3))
+let freq_step_pct = 100 * max(step1, max(step2, step3))
+
+* selected frequencies and tank amplitudes, for information
+let freq1_mhz = 5e-6 / per1_dwell1
+let freq2_mhz = 5e-6 / per2_dwell2
+let freq3_mhz = 5e-6 / per3_dwell3
+let tank1_vpp = amp1_dwell1
+let tank2_vpp = amp2_dwell2
+let tank3_vpp = amp3_dwell3
+
+* oscillator currents in the last dwell
+meas tran osc1_current avg i(vosc1) from=18n to=20n
+meas tran osc2_current avg i(vosc2) from=18n to=20n
+meas tran osc3_current avg i(vosc3) from=18n to=20n
+let osc1_ma = -1e3 * osc1_current
+let osc2_ma = -1e3 * osc2_current
+let osc3_ma = -1e3 * osc3_current
+
+* gate edges, 10 to 90% of the supply
+meas tran vsupply find supply at=1n
+let low = 0.1 * vsupply
+let high = 0.9 * vsupply
+meas tran edge1 trig v(xsw1.gate1_p) val=$&low rise=1 targ v(xsw1.gate1_p) val=$&high rise=1
+meas tran edge2 trig v(xsw1.gate1_p) val=$&high fall=1 targ v(xsw1.gate1_p) val=$&low fall=1
+meas tran edge3 trig v(xsw1.gate3) val=$&high fall=1 targ v(xsw1.gate3) val=$&low fall=1
+meas tran edge4 trig v(xsw1.gate3) val=$&low rise=1 targ v(xsw1.gate3) val=$&high rise=1
+meas tran edge5 trig v(xsw1.gate2) val=$&high fall=1 targ v(xsw1.gate2) val=$&low fall=1
+meas tran edge6 trig v(xsw1.gate2) val=$&low rise=1 targ v(xsw1.gate2) val=$&high rise=1
+meas tran edge7 trig v(xsw2.gate1_p) val=$&low rise=1 targ v(xsw2.gate1_p) val=$&high rise=1
+meas tran edge8 trig v(xsw2.gate1_p) val=$&high fall=1 targ v(xsw2.gate1_p) val=$&low fall=1
+meas tran edge9 trig v(xsw2.gate3) val=$&high fall=1 targ v(xsw2.gate3) val=$&low fall=1
+meas tran edge10 trig v(xsw2.gate3) val=$&low rise=1 targ v(xsw2.gate3) val=$&high rise=1
+meas tran edge11 trig v(xsw3.gate1_p) val=$&low rise=1 targ v(xsw3.gate1_p) val=$&high rise=1
+meas tran edge12 trig v(xsw3.gate3) val=$&high fall=1 targ v(xsw3.gate3) val=$&low fall=1
+let gate_tau_ps = 1e12 * max(edge1, max(edge2, max(edge3, max(edge4, max(edge5, max(edge6, max(edge7, max(edge8, max(edge9, max(edge10, max(edge11, edge12))))))))))) / ln(9)
+
+print amplitude_change_pct freq_step_pct gate_tau_ps
+print freq1_mhz freq2_mhz freq3_mhz tank1_vpp tank2_vpp tank3_vpp osc1_ma osc2_ma osc3_ma
+.endc
+.end
