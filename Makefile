@@ -1,7 +1,6 @@
 # Carrier hop generator
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
-CORNERS := tt ss_cold ss_hot ff_cold
 PYTHON ?= python3
 
 .PHONY: setup test unit signoff top op clean
@@ -25,7 +24,7 @@ top:
 
 # operating point of every current source at every corner
 op:
-	@for corner in $(CORNERS); do signoff sim signoff/hopgen.toml op --corner $$corner || exit 1; done
+	$(PYTHON) scripts/op_table.py
 
 clean:
 	rm -rf build

@@ -1,8 +1,10 @@
 oscillator bench: start-up at code 31, then amplitude and frequency of each oscillator selected and deselected at code 13
-.include ../circuits/coil.spice
+.include ../circuits/hopgen.spice
+.include mixer_quad.spice
 
 * supplies, each coil on its own source to read the oscillator current
 vdd vdd 0 {vdd}
+vmix vmix 0 {vdd}
 vosc1 vdd_osc1 0 {vdd}
 vosc2 vdd_osc2 0 {vdd}
 vosc3 vdd_osc3 0 {vdd}
@@ -12,43 +14,23 @@ xbias vdd 0 ibias nb_vco nb_buf nb_pre vbs vbc bias
 
 * oscillators
 xcoil1 tank1_p tank1_n vdd_osc1 coil l=2.7n f0=3.432g q=10
-xcoil2 tank2_p tank2_n vdd_osc2 coil l=2.0n f0=3.96g q=10
-xcoil3 tank3_p tank3_n vdd_osc3 coil l=1.6n f0=4.488g q=10
+xcoil2 tank2_p tank2_n vdd_osc2 coil l=2.03n f0=3.96g q=10
+xcoil3 tank3_p tank3_n vdd_osc3 coil l=1.577n f0=4.488g q=10
 xvco1 vdd 0 tank1_p tank1_n nb_vco code1_0 code1_1 code1_2 code1_3 code1_4 lcvco
 xvco2 vdd 0 tank2_p tank2_n nb_vco code2_0 code2_1 code2_2 code2_3 code2_4 lcvco
 xvco3 vdd 0 tank3_p tank3_n nb_vco code3_0 code3_1 code3_2 code3_3 code3_4 lcvco
 
-* switches and the combiner that loads them
+* switches, and the buffer that loads them
 xsw1 vdd 0 lead1_p lead1_n sw1_p sw1_n sel1 cal_sel1 cal_busy vbs hopswitch
 xsw2 vdd 0 lead2_p lead2_n sw2_p sw2_n sel2 cal_sel2 cal_busy vbs hopswitch
 xsw3 vdd 0 lead3_p lead3_n sw3_p sw3_n sel3 cal_sel3 cal_busy vbs hopswitch
 xcomb vdd 0 sw1_p sw1_n sw2_p sw2_n sw3_p sw3_n comb_p comb_n nb_buf vbc combiner
-ccombp comb_p 0 30f
-ccombn comb_n 0 30f
+xfol vdd 0 comb_p comb_n lo_p lo_n nb_buf follower
+xmix vmix 0 lo_p lo_n mixer_quad
 
 * estimated wire loads, as in the core netlist
-rlead1p tank1_p lead1_p 0.5
-rlead1n tank1_n lead1_n 0.5
-rlead2p tank2_p lead2_p 0.5
-rlead2n tank2_n lead2_n 0.5
-rlead3p tank3_p lead3_p 0.5
-rlead3n tank3_n lead3_n 0.5
-cwt1p lead1_p 0 6f
-cwt1n lead1_n 0 6f
-cwt2p lead2_p 0 6f
-cwt2n lead2_n 0 6f
-cwt3p lead3_p 0 6f
-cwt3n lead3_n 0 6f
-cws1p sw1_p 0 10f
-cws1n sw1_n 0 10f
-cws2p sw2_p 0 10f
-cws2n sw2_n 0 10f
-cws3p sw3_p 0 10f
-cws3n sw3_n 0 10f
-cx12p sw1_p sw2_p 0.5f
-cx12n sw1_n sw2_n 0.5f
-cx23p sw2_p sw3_p 0.5f
-cx23n sw2_n sw3_n 0.5f
+xwires tank1_p tank1_n tank2_p tank2_n tank3_p tank3_n lead1_p lead1_n lead2_p lead2_n lead3_p lead3_n
++ sw1_p sw1_n sw2_p sw2_n sw3_p sw3_n 0 branch_wires
 
 * hop = 0 for the start-up run, 1 for the hop sequence
 .param hop = 0

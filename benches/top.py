@@ -1,5 +1,6 @@
 """Whole generator at one corner: trim search, then the hop sequence with the prescaler check."""
 
+import math
 import os
 import subprocess
 import sys
@@ -13,10 +14,10 @@ BANDS = (1, 2, 3)
 LAST_CODE = 31
 
 # trim runs: band selected in each dwell, its start and end, and the window read (s)
-TRIM_DWELLS = [(1, 0.0, 14e-9, 8e-9), (2, 14e-9, 22e-9, 17e-9), (3, 22e-9, 30e-9, 25e-9)]
+TRIM_DWELLS = [(1, 0.0, 7e-9, 4e-9), (2, 7e-9, 12.5e-9, 9.5e-9), (3, 12.5e-9, 18e-9, 15e-9)]
 
 # hop run: start-up on band 1, then the sequence 1, 2, 3, 1, 3, 2, 1 in dwells of 8 ns
-FIRST_DWELL = 20e-9
+FIRST_DWELL = 12e-9
 DWELL = 8e-9
 SEQUENCE = (1, 2, 3, 1, 3, 2, 1)
 SETTLED_FROM = 5e-9
@@ -24,7 +25,7 @@ SETTLED_FROM = 5e-9
 # The calibration FSM waits four reference cycles after raising pre_en before it counts.
 REFERENCE = 66e6
 PRESCALER_WAIT = 4 / REFERENCE
-DIVIDED_CYCLES = 3
+DIVIDED_CYCLES = 2
 PRESCALE = 32
 
 
@@ -79,7 +80,7 @@ def deck(codes, dwells, stop, vdd, header, netlist, pre_en_at=None, name="run"):
               "xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88",
               ".ends counter_input"]
     lines += [f".ic v(xgen.tank{band}_p)={{vdd+0.02}} v(xgen.tank{band}_n)={{vdd-0.02}}" for band in BANDS]
-    lines += [f".tran 2p {stop:.4g} 0 2p", ".control",
+    lines += [f".tran 2p {stop * 1e9:.6g}n 0 2p", ".control",
               "save v(lo_p) v(lo_n) v(sel1) v(sel2) v(sel3) v(div_out) i(vdd)", "run",
               "set wr_singlescale", "set wr_vecnames", "let lo = v(lo_p) - v(lo_n)", "let supply = -i(vdd)",
               f"wrdata {name}.txt lo sel1 sel2 sel3 div_out supply", ".endc", ".end"]
@@ -193,7 +194,8 @@ def main():
     hop_end = FIRST_DWELL + (len(SEQUENCE) - 1) * DWELL
     pre_en_at = hop_end
     check_from = pre_en_at + PRESCALER_WAIT
-    stop = check_from + (DIVIDED_CYCLES + 1.5) * PRESCALE / CARRIERS[1]
+    # whole tenths of a nanosecond, so the deck's stop time is exactly the one measured against
+    stop = math.ceil((check_from + (DIVIDED_CYCLES + 1.5) * PRESCALE / CARRIERS[1]) * 1e10) / 1e10
     dwells = dwell_windows() + [(1, hop_end, stop)]
     data = simulate(codes, dwells, stop, environment, "hops", pre_en_at)
     figures = analyse_hops(data, vdd)

@@ -12,8 +12,8 @@ xbias vdd vss ibias nb_vco nb_buf nb_pre vbs vbc bias
 
 * oscillators on their coils
 xcoil1 tank1_p tank1_n vdd coil l=2.7n f0=3.432g q=10
-xcoil2 tank2_p tank2_n vdd coil l=2.0n f0=3.96g q=10
-xcoil3 tank3_p tank3_n vdd coil l=1.6n f0=4.488g q=10
+xcoil2 tank2_p tank2_n vdd coil l=2.03n f0=3.96g q=10
+xcoil3 tank3_p tank3_n vdd coil l=1.577n f0=4.488g q=10
 xvco1 vdd vss tank1_p tank1_n nb_vco code1_0 code1_1 code1_2 code1_3 code1_4 lcvco
 xvco2 vdd vss tank2_p tank2_n nb_vco code2_0 code2_1 code2_2 code2_3 code2_4 lcvco
 xvco3 vdd vss tank3_p tank3_n nb_vco code3_0 code3_1 code3_2 code3_3 code3_4 lcvco
@@ -33,6 +33,20 @@ xpre vdd vss lo_p lo_n pre_en nb_pre div_out prescaler
 * Estimated wire loads on the ports of the cells that are drawn (hopswitch, combiner, follower).
 * They stay out of those cells' own schematics, which must hold kit devices only for LVS, and go
 * once the extracted core replaces the schematics. Leads are taken at 0.1 fF/um of metal 2 to 4.
+xwires tank1_p tank1_n tank2_p tank2_n tank3_p tank3_n lead1_p lead1_n lead2_p lead2_n lead3_p lead3_n
++ sw1_p sw1_n sw2_p sw2_n sw3_p sw3_n vss branch_wires
+
+* combiner to follower, 30 um
+cwcp comb_p vss 3f
+cwcn comb_n vss 3f
+
+* follower to mixer and prescaler, 150 um
+cwlp lo_p vss 15f
+cwln lo_n vss 15f
+.ends hopgen
+
+.subckt branch_wires tank1_p tank1_n tank2_p tank2_n tank3_p tank3_n lead1_p lead1_n lead2_p lead2_n lead3_p lead3_n
++ sw1_p sw1_n sw2_p sw2_n sw3_p sw3_n vss
 * tank to switch, 60 um
 rlead1p tank1_p lead1_p 0.5
 rlead1n tank1_n lead1_n 0.5
@@ -61,12 +75,4 @@ cx12p sw1_p sw2_p 0.5f
 cx12n sw1_n sw2_n 0.5f
 cx23p sw2_p sw3_p 0.5f
 cx23n sw2_n sw3_n 0.5f
-
-* combiner to follower, 30 um
-cwcp comb_p vss 3f
-cwcn comb_n vss 3f
-
-* follower to mixer and prescaler, 150 um
-cwlp lo_p vss 15f
-cwln lo_n vss 15f
-.ends hopgen
+.ends branch_wires

@@ -3,9 +3,10 @@
 .subckt hopswitch vdd vss tank_p tank_n out_p out_n sel cal_sel cal_busy vbs
 
 * taps
-* 50 fF a side keeps the amplitude change between selected and deselected near 1.4% at tt
-xtap_p tank_p sw_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xtap_n tank_n sw_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* 75 fF a side against about 150 fF at the switch node passes a third of the tank
+* swing, and keeps the amplitude change between selected and deselected near 2% at tt
+xtap_p tank_p sw_p sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
+xtap_n tank_n sw_n sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
 
 * series pair
 * 46 um for 35 ohm at ss_hot (1.62 V, channel at vbs), 21 ohm at tt, so an off
@@ -23,11 +24,15 @@ xm3 sw_p gate3 sw_n vss sky130_fd_pr__nfet_01v8_lvt w=23 l=0.15 nf=4 ad=3.335 as
 xm2 out_p gate2 out_n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * channel bias
-* 20 kohm is over 20 times the tap reactance at 3.4 GHz
-xbias_sw_p sw_p vbs vss sky130_fd_pr__res_high_po w=0.35 l=19.1
-xbias_sw_n sw_n vbs vss sky130_fd_pr__res_high_po w=0.35 l=19.1
-xbias_out_p out_p vbs vss sky130_fd_pr__res_high_po w=0.35 l=19.1
-xbias_out_n out_n vbs vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+* About 3 kohm. A select edge kicks the channel common mode by about 0.1 V, and
+* while it recovers the chain's phase drifts, which reads as a period error at the
+* output. 3 kohm against the node's 0.3 pF brings it back within 1 ns. The resistors
+* see the differential swing only while the branch is selected, which costs about
+* half a point of amplitude change.
+xbias_sw_p sw_p vbs vss sky130_fd_pr__res_high_po w=0.35 l=2.3
+xbias_sw_n sw_n vbs vss sky130_fd_pr__res_high_po w=0.35 l=2.3
+xbias_out_p out_p vbs vss sky130_fd_pr__res_high_po w=0.35 l=2.3
+xbias_out_n out_n vbs vss sky130_fd_pr__res_high_po w=0.35 l=2.3
 
 * gate resistors
 * 600 ohm each for a gate time constant near 65 ps at tt

@@ -16,7 +16,7 @@ xtail tail nb_vco vss vss sky130_fd_pr__nfet_01v8 w=108 l=0.5 nf=12 ad=15.66 as=
 * 537 fF differential. With the pair, the bank in its off state, the switch tap and
 * the leads this is C0 (code 0), about 0.84 of the tank capacitance at code 13, which
 * puts code 13 on the carrier at tt with the oscillator selected.
-xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=16.48 l=16
+xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16
 
 * bank
 * Each bit is a MIM pair into a switch across the pair, so the differential step is
