@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: setup test unit signoff top op clean
+.PHONY: setup test unit signoff top op plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -25,6 +25,12 @@ top:
 # operating point of every current source at every corner
 op:
 	$(PYTHON) scripts/op_table.py
+
+# doc/hop.png and doc/spectrum.png from the top and iso benches at tt
+plots:
+	signoff sim signoff/hopgen.toml top --corner tt --out build/plots/top
+	signoff sim signoff/hopgen.toml iso --corner tt --samples 0 --out build/plots/iso
+	$(PYTHON) scripts/plots.py build/plots/top/spec/top/tt build/plots/iso/spec/iso/tt
 
 clean:
 	rm -rf build

@@ -45,8 +45,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except waves.MeasureError as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    waves.run(main)

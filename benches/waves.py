@@ -1,6 +1,7 @@
 """Waveform measurements shared by the generator's benches."""
 
 import math
+import sys
 
 import numpy
 
@@ -122,3 +123,12 @@ def dbc(spur, carrier):
     if spur <= 0:
         raise MeasureError("the spur reads exactly zero, which a simulation never gives")
     return 20 * math.log10(spur / carrier)
+
+
+def run(main):
+    """Runs a bench's measurement, and exits non-zero with an Error line if a waveform can't give its figure."""
+    try:
+        main()
+    except MeasureError as error:
+        print(f"Error: {error}")
+        sys.exit(1)
