@@ -21,15 +21,15 @@ xvco2 vdd 0 tank2_p tank2_n nb_vco code2_0 code2_1 code2_2 code2_3 code2_4 lcvco
 xvco3 vdd 0 tank3_p tank3_n nb_vco code3_0 code3_1 code3_2 code3_3 code3_4 lcvco
 
 * switches, and the buffer that loads them
-xsw1 vdd 0 lead1_p lead1_n sw1_p sw1_n sel1 cal_sel1 cal_busy vbs hopswitch
-xsw2 vdd 0 lead2_p lead2_n sw2_p sw2_n sel2 cal_sel2 cal_busy vbs hopswitch
-xsw3 vdd 0 lead3_p lead3_n sw3_p sw3_n sel3 cal_sel3 cal_busy vbs hopswitch
+xsw1 vdd 0 feed1_p feed1_n sw1_p sw1_n sel1 cal_sel1 cal_busy vbs hopswitch
+xsw2 vdd 0 feed2_p feed2_n sw2_p sw2_n sel2 cal_sel2 cal_busy vbs hopswitch
+xsw3 vdd 0 feed3_p feed3_n sw3_p sw3_n sel3 cal_sel3 cal_busy vbs hopswitch
 xcomb vdd 0 sw1_p sw1_n sw2_p sw2_n sw3_p sw3_n comb_p comb_n nb_buf vbc combiner
 xfol vdd 0 comb_p comb_n lo_p lo_n nb_buf follower
 xmix vmix 0 lo_p lo_n mixer_quad
 
 * estimated wire loads, as in the core netlist
-xwires tank1_p tank1_n tank2_p tank2_n tank3_p tank3_n lead1_p lead1_n lead2_p lead2_n lead3_p lead3_n
+xwires tank1_p tank1_n tank2_p tank2_n tank3_p tank3_n feed1_p feed1_n feed2_p feed2_n feed3_p feed3_n
 + sw1_p sw1_n sw2_p sw2_n sw3_p sw3_n 0 branch_wires
 
 * hop = 0 for the start-up run, 1 for the hop sequence

@@ -19,9 +19,9 @@ xvco2 vdd vss tank2_p tank2_n nb_vco code2_0 code2_1 code2_2 code2_3 code2_4 lcv
 xvco3 vdd vss tank3_p tank3_n nb_vco code3_0 code3_1 code3_2 code3_3 code3_4 lcvco
 
 * series-shunt switches
-xsw1 vdd vss lead1_p lead1_n sw1_p sw1_n sel1 cal_sel1 cal_busy vbs hopswitch
-xsw2 vdd vss lead2_p lead2_n sw2_p sw2_n sel2 cal_sel2 cal_busy vbs hopswitch
-xsw3 vdd vss lead3_p lead3_n sw3_p sw3_n sel3 cal_sel3 cal_busy vbs hopswitch
+xsw1 vdd vss feed1_p feed1_n sw1_p sw1_n sel1 cal_sel1 cal_busy vbs hopswitch
+xsw2 vdd vss feed2_p feed2_n sw2_p sw2_n sel2 cal_sel2 cal_busy vbs hopswitch
+xsw3 vdd vss feed3_p feed3_n sw3_p sw3_n sel3 cal_sel3 cal_busy vbs hopswitch
 
 * buffer
 xcomb vdd vss sw1_p sw1_n sw2_p sw2_n sw3_p sw3_n comb_p comb_n nb_buf vbc combiner
@@ -32,8 +32,8 @@ xpre vdd vss lo_p lo_n pre_en nb_pre div_out prescaler
 
 * Estimated wire loads on the ports of the cells that are drawn (hopswitch, combiner, follower).
 * They stay out of those cells' own schematics, which must hold kit devices only for LVS, and go
-* once the extracted core replaces the schematics. Leads are taken at 0.1 fF/um of metal 2 to 4.
-xwires tank1_p tank1_n tank2_p tank2_n tank3_p tank3_n lead1_p lead1_n lead2_p lead2_n lead3_p lead3_n
+* once the extracted core replaces the schematics. Wires are taken at 0.1 fF/um of metal 2 to 4.
+xwires tank1_p tank1_n tank2_p tank2_n tank3_p tank3_n feed1_p feed1_n feed2_p feed2_n feed3_p feed3_n
 + sw1_p sw1_n sw2_p sw2_n sw3_p sw3_n vss branch_wires
 
 * combiner to follower, 30 um
@@ -45,21 +45,21 @@ cwlp lo_p vss 15f
 cwln lo_n vss 15f
 .ends hopgen
 
-.subckt branch_wires tank1_p tank1_n tank2_p tank2_n tank3_p tank3_n lead1_p lead1_n lead2_p lead2_n lead3_p lead3_n
+.subckt branch_wires tank1_p tank1_n tank2_p tank2_n tank3_p tank3_n feed1_p feed1_n feed2_p feed2_n feed3_p feed3_n
 + sw1_p sw1_n sw2_p sw2_n sw3_p sw3_n vss
 * tank to switch, 60 um
-rlead1p tank1_p lead1_p 0.5
-rlead1n tank1_n lead1_n 0.5
-rlead2p tank2_p lead2_p 0.5
-rlead2n tank2_n lead2_n 0.5
-rlead3p tank3_p lead3_p 0.5
-rlead3n tank3_n lead3_n 0.5
-cwt1p lead1_p vss 6f
-cwt1n lead1_n vss 6f
-cwt2p lead2_p vss 6f
-cwt2n lead2_n vss 6f
-cwt3p lead3_p vss 6f
-cwt3n lead3_n vss 6f
+rfeed1p tank1_p feed1_p 0.5
+rfeed1n tank1_n feed1_n 0.5
+rfeed2p tank2_p feed2_p 0.5
+rfeed2n tank2_n feed2_n 0.5
+rfeed3p tank3_p feed3_p 0.5
+rfeed3n tank3_n feed3_n 0.5
+cwt1p feed1_p vss 6f
+cwt1n feed1_n vss 6f
+cwt2p feed2_p vss 6f
+cwt2n feed2_n vss 6f
+cwt3p feed3_p vss 6f
+cwt3n feed3_n vss 6f
 
 * switch to combiner, 100 um
 cws1p sw1_p vss 10f

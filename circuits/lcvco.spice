@@ -13,8 +13,8 @@ xpair_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 
 xtail tail nb_vco vss vss sky130_fd_pr__nfet_01v8 w=108 l=0.5 nf=12 ad=15.66 as=18.27 pd=111.48 ps=130.06
 
 * fixed cap
-* 537 fF differential. With the pair, the bank in its off state, the switch tap and
-* the leads this is C0 (code 0), about 0.84 of the tank capacitance at code 13, which
+* 531 fF differential. With the pair, the bank in its off state, the switch tap and
+* the feeds this is C0 (code 0), about 0.84 of the tank capacitance at code 13, which
 * puts code 13 on the carrier at tt with the oscillator selected.
 xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16
 

@@ -102,7 +102,7 @@ Second review
      - Covered by
    * - 11
      - Drawn and extracted as separate cells, the core has no wiring between cells and no coupling between
-       branches. Ten femtofarads between a 3432 MHz tank lead and the selected branch's output would put the
+       branches. Ten femtofarads between a 3432 MHz tank feed and the selected branch's output would put the
        output near -24 dBc while the row still reads about -33 dBc.
      - high
      - One drawn core cell holds the three switches, the combiner, the follower and their routing, and is
