@@ -23,7 +23,45 @@ coil3 ── lcvco3 ──► hopswitch3 ──┘                     │
 
 ## Results
 
-RESULTS
+Every figure below comes from one run of `make test` (`signoff run signoff/hopgen.toml`, verdict SIGNOFF OPEN)
+on a clean clone at commit c0ea27d, with every block as schematic transistors and estimated wire loads.
+No block is drawn yet, so the rows that the specification holds on the extracted core are met on the
+schematic only. The worst corner is named.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Carrier error after the trim search, whole circuit | at most 1.0% | 0.34% | ff_cold | schematic |
+| Carrier error at tt alone | at most 1.0% | 0.07% | tt | schematic |
+| Hop amplitude error 2 ns after the select edge | at most 10% | 0.58% | ff_cold | schematic |
+| Hop period error 2 ns after the select edge | at most 2% | 0.18% | ss_hot | schematic |
+| Hop amplitude error at 1 ns (stretch) | at most 10% | 2.4% | ss_hot | schematic |
+| Hop period error at 1 ns (stretch) | at most 2% | 1.26% | ss_hot | schematic |
+| Least output swing | at least 300 mV pp | 326 mV pp | ff_cold | schematic |
+| Unselected carrier at the output | at most -25 dBc | -49.3 dBc | ff_cold | schematic |
+| The same, 8 mismatch samples | at most -25 dBc | -52.0 dBc | tt | schematic |
+| Oscillator amplitude change, selected against deselected | at most 5% | 3.5% | ff_cold | schematic |
+| The same, 8 mismatch samples | at most 5% | 2.2% | tt | schematic |
+| Oscillator start-up, code 31, 1 mV imbalance | at most 30 ns | 5.4 ns | ss_hot | schematic |
+| Switch gate time constant | at most 300 ps | 84 ps | ss_hot | schematic |
+| Prescaler ratio, 3.0 to 4.94 GHz at 300 mV pp | 31.9 to 32.1 | 32 at all 24 points | every corner | schematic |
+| Power with the prescaler off | at most 60 mW | 42.5 mW | tt | schematic |
+
+The calibration rows (model), the logic rows and the flow rows have no bench yet and stand on the pending
+list, with the layouts, three of the four planted faults and the datasheet. The one planted fault so far,
+an input shunt M3 drawn at a tenth of its width, is caught by that run (a `signoff sim` of the osc bench
+at tt on a patched copy read 10.9% of amplitude change).
+
+The trim search of the same run found codes 13 at tt, 4 to 5 at the ss corners and 23 to 24 at ff_cold.
+At about 0.6% a code, the reset code is then roughly 5% low at the ss corners and 6 to 7% high at ff_cold,
+inside the bank's span of +9% to -9.7% at tt (these spreads are estimated from the codes, not measured). The operating point of every current source at every corner is in `doc/operating_point.rst`. One plan
+figure is missed there: M1's overdrive at the peak of its channel is 0.23 V at ss_cold against the 0.3 V
+that the plan aimed for, with no row affected.
+
+![Hop from band 3 to band 1](doc/hop.png)
+
+![Output spectrum with band 1 selected](doc/spectrum.png)
+
+The two plots are drawn by `scripts/plots.py` (`make plots`) from the top and iso benches at tt, schematic.
 
 ## Running it
 
