@@ -206,3 +206,33 @@ def test_a_divider_by_sixteen_is_caught():
     square = 1.8 * (numpy.sin(2 * math.pi * 3.432e9 / 32 * time) > 0)
     error, _ = top.divided_error({"time": time, "div_out": square}, 1.8, 10e-9, 200e-9)
     assert error < 0.1
+
+
+def hop_run(offsets, swings, vdd=1.8):
+    """A hop-run record in which each band sits at its own carrier offset (%) and peak-to-peak swing (V)."""
+    stop = top.dwell_windows()[-1][2]
+    time = uneven_time(stop, step=2e-12)
+    lo = numpy.zeros_like(time)
+    data = {"time": time, "supply": numpy.full_like(time, 0.02), "div_out": numpy.zeros_like(time)}
+    for band in (1, 2, 3):
+        data[f"sel{band}"] = numpy.zeros_like(time)
+    for band, start, end in top.dwell_windows():
+        inside = (time >= start) & (time < end)
+        hertz = top.CARRIERS[band] * (1 + offsets[band] / 100)
+        lo[inside] = sine(time[inside], hertz, swings[band] / 2)
+        # select at the pin, a 100 ps ramp from the dwell's start
+        data[f"sel{band}"] += vdd * numpy.clip((time - start) / 100e-12, 0, 1) * (time < end)
+    data["lo"] = lo
+    return data
+
+
+def test_hop_run_figures_pick_the_worst_band_in_either_order():
+    offsets, swings = {1: 0.3, 2: -0.5, 3: 0.1}, {1: 0.40, 2: 0.34, 3: 0.37}
+    for order in ((1, 2, 3), (3, 1, 2)):
+        shuffled_offsets = {band: offsets[source] for band, source in zip((1, 2, 3), order)}
+        shuffled_swings = {band: swings[source] for band, source in zip((1, 2, 3), order)}
+        figures = top.analyse_hops(hop_run(shuffled_offsets, shuffled_swings), 1.8)
+        assert figures["carrier_error_pct"] == pytest.approx(0.5, abs=0.01)
+        assert figures["swing_mvpp"] == pytest.approx(340, rel=0.005)
+        assert figures["power_mw"] == pytest.approx(36, rel=1e-3)
+        assert figures["hop_period_pct"] < 0.05 and figures["hop_amplitude_pct"] < 0.5

@@ -24,7 +24,7 @@ coil3 ── lcvco3 ──► hopswitch3 ──┘                     │
 ## Results
 
 Every figure below comes from one run of `make test` (`signoff run signoff/hopgen.toml`, verdict SIGNOFF OPEN)
-on a clean clone at commit c0ea27d, with every block as schematic transistors and estimated wire loads.
+on a clean clone at commit 658837b, with every block as schematic transistors and estimated wire loads.
 No block is drawn yet, so the rows that the specification holds on the extracted core are met on the
 schematic only. The worst corner is named.
 
