@@ -9,6 +9,7 @@ vs1 s1 0 pwl(0 {vdd} 28n {vdd} 28.1n 0)
 vs2 s2 0 pwl(0 0 28n 0 28.1n {vdd} 48n {vdd} 48.1n 0)
 vs3 s3 0 pwl(0 0 48n 0 48.1n {vdd})
 xtb vdd vmix s1 s2 s3 0 lo_p lo_n div_out testbed
+cdiv div_out 0 2f
 
 * A small imbalance on each tank starts the oscillators within the first dwell.
 .ic v(xtb.xgen.tank1_p)={vdd+0.02} v(xtb.xgen.tank1_n)={vdd-0.02}

@@ -5,6 +5,7 @@ operating point: headroom of every current source, switch overdrive and lo commo
 vdd vdd 0 {vdd}
 vmix vmix 0 {vdd}
 xtb vdd vmix vdd 0 0 vdd lo_p lo_n div_out testbed
+cdiv div_out 0 2f
 
 .ic v(xtb.xgen.tank1_p)={vdd+0.02} v(xtb.xgen.tank1_n)={vdd-0.02}
 .ic v(xtb.xgen.tank2_p)={vdd+0.02} v(xtb.xgen.tank2_n)={vdd-0.02}

@@ -55,35 +55,26 @@ def select_waves(dwells, vdd):
     return found
 
 
-def bits(code):
-    return [(code >> bit) & 1 for bit in range(5)]
-
-
 def deck(codes, dwells, stop, vdd, header, netlist, pre_en_at=None, name="run"):
-    """The whole generator with its mixer load, selects through 1 kohm and codes held through 1 kohm."""
+    """The testbed at the given codes, with the selects of the dwells and the counter's input on div_out."""
     selects = select_waves(dwells, vdd)
     pre_en = f"pwl(0 0 {pre_en_at:.4g} 0 {pre_en_at + 100e-12:.4g} {vdd})" if pre_en_at is not None else "0"
-    lines = [f"* {name}", f'.include "{header}"', f'.include "{netlist}"',
-             f'.include "{ROOT}/circuits/hopgen.spice"', f'.include "{ROOT}/benches/mixer_quad.spice"',
-             "vdd vdd 0 {vdd}", "vmix vmix 0 {vdd}", "vhigh high 0 {vdd}", "iref vdd ibias 100u"]
-    for band in BANDS:
-        lines += [f"vs{band} s{band} 0 pwl({selects[band]})", f"rs{band} s{band} sel{band} 1k",
-                  f"rcs{band} cal_sel{band} 0 1k"]
-        for bit, level in enumerate(bits(codes[band])):
-            lines.append(f"rc{band}{bit} code{band}_{bit} {'high' if level else '0'} 1k")
-    lines += ["rcb cal_busy 0 1k", f"vpe pe 0 {pre_en}", "rpe pe pre_en 1k",
-              "xgen vdd 0 ibias sel1 sel2 sel3 cal_sel1 cal_sel2 cal_sel3 cal_busy "
-              + " ".join(f"code{band}_{bit}" for band in BANDS for bit in range(5)) + " pre_en lo_p lo_n div_out hopgen",
-              "xmix vmix 0 lo_p lo_n mixer_quad", "xload div_out div_load vdd 0 counter_input"]
+    lines = [f"* {name}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT}/benches/testbed.spice"',
+             "vdd vdd 0 {vdd}", "vmix vmix 0 {vdd}", f"vpe pe 0 {pre_en}"]
+    lines += [f"vs{band} s{band} 0 pwl({selects[band]})" for band in BANDS]
+    lines += ["xtb vdd vmix s1 s2 s3 pe lo_p lo_n div_out testbed "
+              + " ".join(f"code{band}={codes[band]}" for band in BANDS),
+              "xload div_out div_load vdd 0 counter_input"]
     lines += [".subckt counter_input in out vdd vss",
               "xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
               "xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88",
               ".ends counter_input"]
-    lines += [f".ic v(xgen.tank{band}_p)={{vdd+0.02}} v(xgen.tank{band}_n)={{vdd-0.02}}" for band in BANDS]
+    lines += [f".ic v(xtb.xgen.tank{band}_p)={{vdd+0.02}} v(xtb.xgen.tank{band}_n)={{vdd-0.02}}" for band in BANDS]
     lines += [f".tran 2p {stop * 1e9:.6g}n 0 2p", ".control",
-              "save v(lo_p) v(lo_n) v(sel1) v(sel2) v(sel3) v(div_out) i(vdd)", "run",
-              "set wr_singlescale", "set wr_vecnames", "let lo = v(lo_p) - v(lo_n)", "let supply = -i(vdd)",
-              f"wrdata {name}.txt lo sel1 sel2 sel3 div_out supply", ".endc", ".end"]
+              "save v(lo_p) v(lo_n) v(xtb.sel1) v(xtb.sel2) v(xtb.sel3) v(div_out) i(vdd)", "run",
+              "set wr_singlescale", "set wr_vecnames", "let lo = v(lo_p) - v(lo_n)", "let supply = -i(vdd)"]
+    lines += [f"let sel{band} = v(xtb.sel{band})" for band in BANDS]
+    lines += [f"wrdata {name}.txt lo sel1 sel2 sel3 div_out supply", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
