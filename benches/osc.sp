@@ -1,6 +1,7 @@
 oscillator bench: start-up at code 31, then amplitude and frequency of each oscillator selected and deselected at code 13
 .include ../circuits/hopgen.spice
 .include mixer_quad.spice
+.include reference_current.spice
 
 * supplies, each coil on its own source to read the oscillator current
 vdd vdd 0 {vdd}
@@ -8,7 +9,7 @@ vmix vmix 0 {vdd}
 vosc1 vdd_osc1 0 {vdd}
 vosc2 vdd_osc2 0 {vdd}
 vosc3 vdd_osc3 0 {vdd}
-iref vdd ibias 100u
+xref vdd ibias reference_current
 
 xbias vdd 0 ibias nb_vco nb_buf nb_pre vbs vbc bias
 

@@ -2,6 +2,7 @@
 
 .include ../circuits/hopgen.spice
 .include mixer_quad.spice
+.include reference_current.spice
 
 * one bit of a bank code, 1 or 0
 .func bit(code, weight) {floor(code / weight) - 2 * floor(code / (2 * weight))}
@@ -11,7 +12,7 @@
 * reset code, unless given), and the mixer quad has its own supply so that it stays
 * out of the core's power. The bench loads div_out.
 .subckt testbed vdd vmix s1 s2 s3 enable lo_p lo_n div_out code1=13 code2=13 code3=13
-iref vdd ibias 100u
+xref vdd ibias reference_current
 rs1 s1 sel1 1k
 rs2 s2 sel2 1k
 rs3 s3 sel3 1k

@@ -1,0 +1,418 @@
+# hopcore: switches, combiner and follower drawn from the kit's device generators
+# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/hopcore.tcl
+
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+
+# Drawing helpers
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name FreeSans 0.2 0 0 0 c $layer
+}
+
+proc via1_at {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+proc via2_at {x y} {
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.22}] [expr {$x + 0.16}] [expr {$y + 0.22}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc via3_at {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc bbox_um {use} {
+    select cell $use
+    set b [box values]
+    select clear
+    return [lmap v $b {expr {$v * 0.005}}]
+}
+
+# A generated device's guard ring lies 0.18 um inside its bounding box (implant and well beyond).
+proc place {use device x y args} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::$device $use {*}$args
+    return [bbox_um $use]
+}
+
+# MOSFET whose guard ring starts at (x, y); returns the geometry that the wiring needs
+proc mos {use device w l nf x y} {
+    set b [place $use $device [expr {$x + 0.085}] [expr {$y + 0.085}] w $w l $l nf $nf]
+    lassign [lmap v $b {expr {$v}}] bl bb br bt
+    set rl [expr {$bl + 0.18}]; set rb [expr {$bb + 0.18}]
+    set rr [expr {$br - 0.18}]; set rt [expr {$bt - 0.18}]
+    set cx [expr {($rl + $rr) / 2.0}]
+    set cy [expr {($rb + $rt) / 2.0}]
+    # finger pitch of the generator: contacted poly sets it at the shortest length
+    set p [expr {$l < 0.26 ? 0.48 : $l + 0.29}]
+    set cols {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend cols [expr {$cx + ($i - $nf / 2.0) * $p}] }
+    set fingers {}
+    for {set j 0} {$j < $nf} {incr j} { lappend fingers [expr {$cx + ($j + 0.5 - $nf / 2.0) * $p}] }
+    return [dict create rl $rl rb $rb rr $rr rt $rt cx $cx cy $cy w $w l $l nf $nf cols $cols fingers $fingers \
+        padb [list [expr {$rb + 0.48}] [expr {$rb + 0.71}]] padt [list [expr {$rt - 0.71}] [expr {$rt - 0.48}]]]
+}
+
+# via1 on every column of one parity (0 even, 1 odd) at height y, joined on metal2
+proc sd_bar {dev parity y} {
+    set xs {}
+    set i 0
+    foreach x [dict get $dev cols] {
+        if {$i % 2 == $parity} { via1_at $x $y; lappend xs $x }
+        incr i
+    }
+    rect metal2 [expr {[lindex $xs 0] - 0.13}] [expr {$y - 0.19}] [expr {[lindex $xs end] + 0.13}] [expr {$y + 0.19}]
+    return $xs
+}
+
+# gate pads joined on metal1, brought out to a bar outside the ring on one side; returns the bar's x
+proc gate_loop {dev side} {
+    set rl [dict get $dev rl]
+    set rr [dict get $dev rr]
+    set fingers [dict get $dev fingers]
+    set half [expr {[dict get $dev l] < 0.26 ? 0.145 : 0.23}]
+    set x1 [expr {[lindex $fingers 0] - $half}]
+    set x2 [expr {[lindex $fingers end] + $half}]
+    if {$side eq "left"} {
+        set x1 [expr {$rl - 0.55}]; set bx [expr {$x1 + 0.13}]
+    } else {
+        set x2 [expr {$rr + 0.55}]; set bx [expr {$x2 - 0.13}]
+    }
+    lassign [dict get $dev padb] b1 b2
+    lassign [dict get $dev padt] t1 t2
+    rect metal1 $x1 $b1 $x2 $b2
+    rect metal1 $x1 $t1 $x2 $t2
+    rect metal1 [expr {$bx - 0.13}] $b1 [expr {$bx + 0.13}] $t2
+    return $bx
+}
+
+# one edge of the guard ring on metal1; returns the edge's centre height
+proc ring_edge {dev edge} {
+    set rl [dict get $dev rl]
+    set rr [dict get $dev rr]
+    if {$edge eq "bottom"} { set y [dict get $dev rb] } else { set y [expr {[dict get $dev rt] - 0.17}] }
+    rect mcon $rl $y $rr [expr {$y + 0.17}]
+    rect metal1 [expr {$rl - 0.06}] [expr {$y - 0.03}] [expr {$rr + 0.06}] [expr {$y + 0.2}]
+    return [expr {$y + 0.085}]
+}
+
+# Channels: each net has a metal3 track; pins drop to it on metal2
+
+array set tracks {}
+array set pins {}
+set drops {}
+
+proc channel {name top pitch nets} {
+    global tracks
+    set y $top
+    foreach net $nets {
+        set tracks($name,$net) $y
+        set y [expr {$y - $pitch}]
+    }
+}
+
+# a metal2 pin at (x, y), already on metal2 there, to be wired to its net's track
+proc pin {chan net x y {via 1}} {
+    global pins tracks
+    if {![info exists tracks($chan,$net)]} { error "no track for $net in channel $chan" }
+    lappend pins($chan) [list $net $x $y $via]
+}
+
+proc route {chan} {
+    global pins tracks
+    set spans {}
+    set segments {}
+    foreach item $pins($chan) {
+        lassign $item net x y via
+        set ty $tracks($chan,$net)
+        dict lappend spans $net $x
+        if {!$via} { continue }
+        set y1 [expr {min($y, $ty) - 0.25}]
+        set y2 [expr {max($y, $ty) + 0.25}]
+        foreach other $segments {
+            lassign $other onet ox oy1 oy2
+            if {$onet ne $net && abs($ox - $x) < 0.45 && $oy1 < $y2 && $y1 < $oy2} {
+                error "pins of $net and $onet in channel $chan cross at x = $x"
+            }
+        }
+        lappend segments [list $net $x $y1 $y2]
+        rect metal2 [expr {$x - 0.13}] [expr {min($y, $ty)}] [expr {$x + 0.13}] [expr {max($y, $ty)}]
+        via2_at $x $ty
+    }
+    dict for {net xs} $spans {
+        set ty $tracks($chan,$net)
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.2}]
+    }
+}
+
+# a metal2 riser joining a net's tracks in two channels
+proc riser {net x from to} {
+    global tracks
+    set y1 $tracks($from,$net)
+    set y2 $tracks($to,$net)
+    pin $from $net $x $y1
+    pin $to $net $x $y2
+    rect metal2 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
+}
+
+# a track carried to x1 and x2, for abutment
+proc track_span {chan net x1 x2} {
+    global tracks
+    set ty $tracks($chan,$net)
+    rect metal3 $x1 [expr {$ty - 0.2}] $x2 [expr {$ty + 0.2}]
+}
+
+# a net taken from its track to metal4 and down to y; returns nothing
+# Metal3 painted later would cut the via, so the via and its metal4 wait for finish_drops.
+proc drop4 {chan net x y} {
+    global tracks drops
+    set ty $tracks($chan,$net)
+    pin $chan $net $x $ty 0
+    lappend drops [list $x $ty $y]
+}
+
+proc finish_drops {} {
+    global drops
+    foreach item $drops {
+        lassign $item x ty y
+        via3_at $x $ty
+        rect metal4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$ty + 0.2}]
+    }
+    set drops {}
+}
+
+# Resistor whose guard ring starts at (x, y); returns its ring and the centres of its two terminal pads
+proc res {use device l x y} {
+    set b [place $use $device [expr {$x + 0.085}] [expr {$y + 0.085}] l $l]
+    lassign $b bl bb br bt
+    set rl [expr {$bl + 0.18}]; set rb [expr {$bb + 0.18}]
+    set rr [expr {$br - 0.18}]; set rt [expr {$bt - 0.18}]
+    return [dict create rl $rl rb $rb rr $rr rt $rt cx [expr {($rl + $rr) / 2.0}] \
+        bottom [expr {$rb + 0.68 + 1.05}] top [expr {$rt - 0.68 - 1.05}]]
+}
+
+# a device pin on metal2 over a via1 at (x, y)
+proc dpin {chan net x y} {
+    via1_at $x $y
+    pin $chan $net $x $y
+}
+
+proc edge_pin {chan net dev edge x} {
+    set y [ring_edge $dev $edge]
+    dpin $chan $net $x $y
+}
+
+# Switch cell
+proc draw_hopswitch {} {
+    global pins tracks
+    array unset pins
+    array unset tracks
+    load hopswitch
+    box values 0 0 0 0
+
+    # metal3 track pitch of the channels
+    set pitch 0.8
+
+    # switch row: M1 pair mirrored about the axis, M3 on it
+    set y_sw 24.0
+    set m1p [mos m1_p sky130_fd_pr__nfet_01v8_lvt 5.75 0.15 8 -8.365 $y_sw]
+    set m3 [mos m3 sky130_fd_pr__nfet_01v8_lvt 5.75 0.15 4 -1.615 $y_sw]
+    set m1n [mos m1_n sky130_fd_pr__nfet_01v8_lvt 5.75 0.15 8 3.215 $y_sw]
+    set cy [dict get $m1p cy]
+    set hi [expr {$cy + 2.3}]
+    set mid [expr {$cy + 1.5}]
+    set lo [expr {$cy - 2.3}]
+
+    # taps, mirror images, bottom plates toward the axis
+    set y_cap [expr {[dict get $m1p rt] + 2.0}]
+    set tap_p [place tap_p sky130_fd_pr__cap_mim_m3_1 -9.0 $y_cap w 5.94 l 5.94]
+    set tap_n [place tap_n sky130_fd_pr__cap_mim_m3_1 1.2 $y_cap w 5.94 l 5.94]
+    select cell tap_n
+    sideways
+    select clear
+    set cap_top [lindex $tap_p 3]
+
+    # sw_p and sw_n run on metal2 from the M1 drains across M3 and up to the bottom plates
+    sd_bar $m1p 1 $hi
+    sd_bar $m1n 1 $hi
+    sd_bar $m3 0 $mid
+    sd_bar $m3 1 $hi
+    rect metal2 [lindex [dict get $m1p cols] 1] [expr {$hi - 0.19}] -2.47 [expr {$hi + 0.19}]
+    rect metal2 -2.73 [expr {$mid - 0.19}] [lindex [dict get $m3 cols] 0] [expr {$mid + 0.19}]
+    rect metal2 [lindex [dict get $m3 cols] 1] [expr {$hi - 0.19}] [lindex [dict get $m1n cols] 7] [expr {$hi + 0.19}]
+    foreach {x net} {-2.6 sw_p 2.6 sw_n} {
+        rect metal2 [expr {$x - 0.13}] [expr {$mid - 0.19}] [expr {$x + 0.13}] [expr {$y_cap + 0.5}]
+        via2_at $x [expr {$y_cap + 0.3}]
+        rect metal3 [expr {$x - 0.2}] [expr {$y_cap + 0.1}] [expr {$x + 0.2}] [expr {$y_cap + 0.8}]
+    }
+    sd_bar $m1p 0 $lo
+    sd_bar $m1n 0 $lo
+
+    # feeds on metal4 from the top plates to the top edge
+    set feed_top [expr {$cap_top + 1.5}]
+    foreach {cap net} [list $tap_p tank_p $tap_n tank_n] {
+        set x [expr {([lindex $cap 0] + [lindex $cap 2]) / 2.0}]
+        if {$net eq "tank_p"} { set x [expr {[lindex $cap 0] + 3.17}] } else { set x [expr {[lindex $cap 2] - 3.17}] }
+        rect metal4 [expr {$x - 1.0}] [expr {$cap_top - 1.0}] [expr {$x + 1.0}] $feed_top
+        port_label $net metal4 [expr {$x - 1.0}] [expr {$feed_top - 0.5}] [expr {$x + 1.0}] $feed_top
+    }
+
+    # channel A, under the switch row
+    set a_top [expr {$y_sw - 0.8}]
+    channel A $a_top $pitch {vss sw_p sw_n gate3 gate1_p gate1_n out_p out_n gate2}
+    set bx [gate_loop $m1p left]
+    dpin A gate1_p $bx [lindex [dict get $m1p padb] 0]
+    set bx [gate_loop $m1n right]
+    dpin A gate1_n $bx [lindex [dict get $m1n padb] 0]
+    set bx [gate_loop $m3 left]
+    dpin A gate3 $bx [lindex [dict get $m3 padb] 0]
+    pin A sw_p -2.6 $mid
+    pin A sw_n 2.6 $hi
+    pin A out_p [dict get $m1p cx] $lo
+    pin A out_n [dict get $m1n cx] $lo
+    edge_pin A vss $m1p bottom [expr {[dict get $m1p rl] + 1.2}]
+    edge_pin A vss $m3 bottom [expr {[dict get $m3 rl] + 0.4}]
+    edge_pin A vss $m1n bottom [expr {[dict get $m1n rr] - 1.2}]
+
+    # passives row: gate and bias resistors, M2 on the axis
+    set y_pass [expr {$a_top - 9 * $pitch - 8.3}]
+    set b_top [expr {$y_pass - 0.8}]
+    channel B $b_top $pitch {vss vbs drive_on drive_off vdd}
+    set x -15.455
+    foreach {use device l top bottom} {
+        rg1_p sky130_fd_pr__res_high_po_1p41 1.4 gate1_p drive_on
+        rb_swp sky130_fd_pr__res_high_po_0p35 2.3 sw_p vbs
+        rb_outp sky130_fd_pr__res_high_po_0p35 2.3 out_p vbs
+        rg3 sky130_fd_pr__res_high_po_1p41 1.4 gate3 drive_off
+        m2 {} 0 {} {}
+        rg2 sky130_fd_pr__res_high_po_1p41 1.4 gate2 drive_off
+        rb_outn sky130_fd_pr__res_high_po_0p35 2.3 out_n vbs
+        rb_swn sky130_fd_pr__res_high_po_0p35 2.3 sw_n vbs
+        rg1_n sky130_fd_pr__res_high_po_1p41 1.4 gate1_n drive_on
+    } {
+        if {$use eq "m2"} {
+            set m2 [mos m2 sky130_fd_pr__nfet_01v8_lvt 6 0.15 2 $x $y_pass]
+            set cols [dict get $m2 cols]
+            set up [expr {[dict get $m2 cy] + 2.3}]
+            set down [expr {[dict get $m2 cy] - 2.3}]
+            dpin A out_p [lindex $cols 0] $up
+            dpin A out_p [lindex $cols 2] $up
+            dpin A out_n [lindex $cols 1] $down
+            set bx [gate_loop $m2 left]
+            dpin A gate2 $bx [lindex [dict get $m2 padt] 1]
+            edge_pin B vss $m2 bottom [dict get $m2 cx]
+            set x [expr {[dict get $m2 rr] + 1.4}]
+            continue
+        }
+        set r [res $use $device $l $x $y_pass]
+        dpin A $top [dict get $r cx] [dict get $r top]
+        dpin B $bottom [dict get $r cx] [dict get $r bottom]
+        edge_pin B vss $r bottom [expr {[dict get $r rl] + 0.3}]
+        set x [expr {[dict get $r rr] + 1.4}]
+    }
+
+    # logic: select and drivers, pfets over nfets
+    set c_top [expr {$b_top - 5 * $pitch - 0.3 - 6.0 - 0.8}]
+    set y_p [expr {$c_top + 0.8}]
+    set c_nets {cal_busy sel cal_sel busy_b pick_sel pick_cal chosen chosen_b drive_on drive_off nsel ncal nout}
+    channel C $c_top $pitch $c_nets
+    set x -14.6
+    set well_top $y_p
+    foreach {use w nf drain gate} {
+        busyinv_p 2 1 busy_b cal_busy
+        nandsel_p1 2 1 pick_sel sel
+        nandsel_p2 2 1 pick_sel busy_b
+        nandcal_p1 2 1 pick_cal cal_sel
+        nandcal_p2 2 1 pick_cal cal_busy
+        nandout_p1 4 1 chosen pick_sel
+        nandout_p2 4 1 chosen pick_cal
+        invb_p 4 2 chosen_b chosen
+        drvon_p 4 4 drive_on chosen_b
+        drvoff_p 4 2 drive_off chosen
+    } {
+        set d [mos $use sky130_fd_pr__pfet_01v8 $w 0.15 $nf $x $y_p]
+        set cols [dict get $d cols]
+        set low [expr {[dict get $d cy] - $w / 2.0 + 0.3}]
+        set high [expr {[dict get $d cy] + $w / 2.0 - 0.3}]
+        if {$nf > 1} { sd_bar $d 0 $low; sd_bar $d 1 $high }
+        dpin C $drain [lindex $cols 0] $low
+        dpin B vdd [lindex $cols 1] $high
+        set bx [gate_loop $d left]
+        dpin C $gate $bx [lindex [dict get $d padb] 0]
+        edge_pin B vdd $d top [expr {[dict get $d rl] + 0.3}]
+        set x [expr {[dict get $d rr] + 1.4}]
+        set well_right [expr {[dict get $d rr] + 0.18}]
+        set well_top [expr {max($well_top, [dict get $d rt] + 0.18)}]
+    }
+    # one well for the row, since the generator's wells would sit closer than their spacing
+    rect nwell [expr {-14.6 - 0.2}] [expr {$y_p - 0.2}] $well_right $well_top
+
+    set y_n [expr {$c_top - [llength $c_nets] * $pitch - 0.3 - 5.74}]
+    channel D [expr {$y_n - 0.8}] 0.7 {vss}
+    set x -15.3
+    foreach {use w nf low high gate} {
+        busyinv_n 1 1 vss busy_b cal_busy
+        nandsel_n1 2 1 nsel pick_sel sel
+        nandsel_n2 2 1 vss nsel busy_b
+        nandcal_n1 2 1 ncal pick_cal cal_sel
+        nandcal_n2 2 1 vss ncal cal_busy
+        nandout_n1 4 1 nout chosen pick_sel
+        nandout_n2 4 1 vss nout pick_cal
+        invb_n 4 1 vss chosen_b chosen
+        drvon_n 4 2 vss drive_on chosen_b
+        drvoff_n 4 1 vss drive_off chosen
+    } {
+        set d [mos $use sky130_fd_pr__nfet_01v8 $w 0.15 $nf $x $y_n]
+        set cols [dict get $d cols]
+        set ylow [expr {[dict get $d cy] - $w / 2.0 + 0.3}]
+        set yhigh [expr {[dict get $d cy] + $w / 2.0 - 0.3}]
+        if {$nf > 1} { sd_bar $d 0 $ylow; sd_bar $d 1 $yhigh }
+        if {$low eq "vss"} {
+            dpin D vss [lindex $cols 0] $ylow
+            via1_at [lindex $cols 0] [ring_edge $d bottom]
+        } else {
+            dpin C $low [lindex $cols 0] $ylow
+            edge_pin D vss $d bottom [expr {[dict get $d rr] - 0.25}]
+        }
+        dpin C $high [lindex $cols 1] $yhigh
+        set bx [gate_loop $d left]
+        dpin C $gate $bx [lindex [dict get $d padt] 1]
+        set x [expr {[dict get $d rr] + 1.4}]
+    }
+
+    # risers at the left edge, ports and edge tracks
+    set x_left -18.6
+    riser vss -16.6 D A
+    riser drive_on -17.2 C B
+    riser drive_off -17.8 C B
+    set x_right 20.0
+    set bottom [expr {$tracks(D,vss) - 1.0}]
+    foreach {net x} {out_p -1.0 out_n 1.0} {
+        drop4 A $net $x $bottom
+        port_label $net metal4 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$bottom + 0.4}]
+    }
+    foreach {net x} {sel 17.3 cal_sel 18.0} {
+        drop4 C $net $x $bottom
+        port_label $net metal4 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$bottom + 0.4}]
+    }
+    foreach {chan net} {C cal_busy B vdd B vbs D vss} {
+        track_span $chan $net $x_left $x_right
+        set ty $tracks($chan,$net)
+        port_label $net metal3 $x_left [expr {$ty - 0.2}] [expr {$x_left + 0.4}] [expr {$ty + 0.2}]
+    }
+    foreach chan {A B C D} { route $chan }
+    finish_drops
+}
