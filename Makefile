@@ -3,16 +3,23 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: setup test unit signoff top op plots clean
+.PHONY: setup test unit layout signoff top op plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # what CI runs
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# drawn cells into build/layout, with their extraction
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	mkdir -p build/layout
+	$(MAGIC) layout/hopcore.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q "^Error" build/layout/magic.log && { grep "^Error" build/layout/magic.log; exit 1; } || true
 
 signoff:
 	@status=0; for config in $(SIGNED); do signoff run $$config || status=1; done; \

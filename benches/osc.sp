@@ -177,21 +177,23 @@ let osc2_ma = -1e3 * osc2_current
 let osc3_ma = -1e3 * osc3_current
 
 * gate edges, 10 to 90% of the supply
+* Each edge is looked for only after its own select edge, so RF ripple on a gate that
+* has just switched can't be taken for the next edge.
 meas tran vsupply find supply at=1n
 let low = 0.1 * vsupply
 let high = 0.9 * vsupply
-meas tran edge1 trig v(xsw1.gate1_p) val=$&low rise=1 targ v(xsw1.gate1_p) val=$&high rise=1
-meas tran edge2 trig v(xsw1.gate1_p) val=$&high fall=1 targ v(xsw1.gate1_p) val=$&low fall=1
-meas tran edge3 trig v(xsw1.gate3) val=$&high fall=1 targ v(xsw1.gate3) val=$&low fall=1
-meas tran edge4 trig v(xsw1.gate3) val=$&low rise=1 targ v(xsw1.gate3) val=$&high rise=1
-meas tran edge5 trig v(xsw1.gate2) val=$&high fall=1 targ v(xsw1.gate2) val=$&low fall=1
-meas tran edge6 trig v(xsw1.gate2) val=$&low rise=1 targ v(xsw1.gate2) val=$&high rise=1
-meas tran edge7 trig v(xsw2.gate1_p) val=$&low rise=1 targ v(xsw2.gate1_p) val=$&high rise=1
-meas tran edge8 trig v(xsw2.gate1_p) val=$&high fall=1 targ v(xsw2.gate1_p) val=$&low fall=1
-meas tran edge9 trig v(xsw2.gate3) val=$&high fall=1 targ v(xsw2.gate3) val=$&low fall=1
-meas tran edge10 trig v(xsw2.gate3) val=$&low rise=1 targ v(xsw2.gate3) val=$&high rise=1
-meas tran edge11 trig v(xsw3.gate1_p) val=$&low rise=1 targ v(xsw3.gate1_p) val=$&high rise=1
-meas tran edge12 trig v(xsw3.gate3) val=$&high fall=1 targ v(xsw3.gate3) val=$&low fall=1
+meas tran edge1 trig v(xsw1.gate1_p) val=$&low rise=1 td=0.5n targ v(xsw1.gate1_p) val=$&high rise=1 td=0.5n
+meas tran edge2 trig v(xsw1.gate1_p) val=$&high fall=1 td=8n targ v(xsw1.gate1_p) val=$&low fall=1 td=8n
+meas tran edge3 trig v(xsw1.gate3) val=$&high fall=1 td=0.5n targ v(xsw1.gate3) val=$&low fall=1 td=0.5n
+meas tran edge4 trig v(xsw1.gate3) val=$&low rise=1 td=8n targ v(xsw1.gate3) val=$&high rise=1 td=8n
+meas tran edge5 trig v(xsw1.gate2) val=$&high fall=1 td=0.5n targ v(xsw1.gate2) val=$&low fall=1 td=0.5n
+meas tran edge6 trig v(xsw1.gate2) val=$&low rise=1 td=8n targ v(xsw1.gate2) val=$&high rise=1 td=8n
+meas tran edge7 trig v(xsw2.gate1_p) val=$&low rise=1 td=8n targ v(xsw2.gate1_p) val=$&high rise=1 td=8n
+meas tran edge8 trig v(xsw2.gate1_p) val=$&high fall=1 td=14n targ v(xsw2.gate1_p) val=$&low fall=1 td=14n
+meas tran edge9 trig v(xsw2.gate3) val=$&high fall=1 td=8n targ v(xsw2.gate3) val=$&low fall=1 td=8n
+meas tran edge10 trig v(xsw2.gate3) val=$&low rise=1 td=14n targ v(xsw2.gate3) val=$&high rise=1 td=14n
+meas tran edge11 trig v(xsw3.gate1_p) val=$&low rise=1 td=14n targ v(xsw3.gate1_p) val=$&high rise=1 td=14n
+meas tran edge12 trig v(xsw3.gate3) val=$&high fall=1 td=14n targ v(xsw3.gate3) val=$&low fall=1 td=14n
 let gate_tau_ps = 1e12 * max(edge1, max(edge2, max(edge3, max(edge4, max(edge5, max(edge6, max(edge7, max(edge8, max(edge9, max(edge10, max(edge11, edge12))))))))))) / ln(9)
 
 print amplitude_change_pct freq_step_pct gate_tau_ps

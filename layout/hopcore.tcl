@@ -263,11 +263,14 @@ proc draw_hopswitch {} {
 
     # feeds on metal4 from the top plates to the top edge
     set feed_top [expr {$cap_top + 1.5}]
+    global switch_ports
+    set switch_ports [dict create]
     foreach {cap net} [list $tap_p tank_p $tap_n tank_n] {
         set x [expr {([lindex $cap 0] + [lindex $cap 2]) / 2.0}]
         if {$net eq "tank_p"} { set x [expr {[lindex $cap 0] + 3.17}] } else { set x [expr {[lindex $cap 2] - 3.17}] }
         rect metal4 [expr {$x - 1.0}] [expr {$cap_top - 1.0}] [expr {$x + 1.0}] $feed_top
         port_label $net metal4 [expr {$x - 1.0}] [expr {$feed_top - 0.5}] [expr {$x + 1.0}] $feed_top
+        dict set switch_ports $net [list [expr {$x - 1.0}] [expr {$feed_top - 0.5}] [expr {$x + 1.0}] $feed_top]
     }
 
     # channel A, under the switch row
@@ -411,8 +414,293 @@ proc draw_hopswitch {} {
     foreach {chan net} {C cal_busy B vdd B vbs D vss} {
         track_span $chan $net $x_left $x_right
         set ty $tracks($chan,$net)
+        dict set switch_ports $net [list $x_left $ty]
         port_label $net metal3 $x_left [expr {$ty - 0.2}] [expr {$x_left + 0.4}] [expr {$ty + 0.2}]
     }
     foreach chan {A B C D} { route $chan }
     finish_drops
 }
+
+
+# snaked resistor whose guard ring starts at (x, y); both ends sit at the bottom, on metal1 here
+proc snake {use device l nx x y} {
+    set b [place $use $device [expr {$x + 0.085}] [expr {$y + 0.085}] l $l nx $nx snake 1]
+    lassign $b bl bb br bt
+    set rl [expr {$bl + 0.18}]; set rb [expr {$bb + 0.18}]
+    set rr [expr {$br - 0.18}]; set rt [expr {$bt - 0.18}]
+    set ends {}
+    foreach x1 [list [expr {$rl + 0.65}] [expr {$rr - 1.34}]] {
+        set x2 [expr {$x1 + 0.69}]
+        rect mcon [expr {$x1 + 0.1}] [expr {$rb + 0.8}] [expr {$x2 - 0.1}] [expr {$rb + 2.66}]
+        rect metal1 [expr {$x1 + 0.04}] [expr {$rb + 0.74}] [expr {$x2 - 0.04}] [expr {$rb + 2.72}]
+        lappend ends [expr {($x1 + $x2) / 2.0}]
+    }
+    return [dict create rl $rl rb $rb rr $rr rt $rt ends $ends pad_y [expr {$rb + 1.73}]]
+}
+
+# Deep n-well under a device whose body is not vss, closed by an n-well ring tapped to vdd on top
+proc body_well {dev} {
+    set x1 [expr {[dict get $dev rl] - 1.5}]
+    set y1 [expr {[dict get $dev rb] - 1.5}]
+    set x2 [expr {[dict get $dev rr] + 1.5}]
+    set y2 [expr {[dict get $dev rt] + 1.5}]
+    rect dnwell $x1 $y1 $x2 $y2
+    foreach {a b c d} [list [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y1 + 1.05}] \
+                             [expr {$x1 - 0.4}] [expr {$y2 - 1.05}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}] \
+                             [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x1 + 1.05}] [expr {$y2 + 0.4}] \
+                             [expr {$x2 - 1.05}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]] {
+        rect nwell $a $b $c $d
+    }
+    set ty [expr {$y2 - 0.3}]
+    rect nsd [expr {$x1 + 0.5}] [expr {$ty - 0.25}] [expr {$x2 - 0.5}] [expr {$ty + 0.25}]
+    rect nsc [expr {$x1 + 0.6}] [expr {$ty - 0.085}] [expr {$x2 - 0.6}] [expr {$ty + 0.085}]
+    rect locali [expr {$x1 + 0.5}] [expr {$ty - 0.085}] [expr {$x2 - 0.5}] [expr {$ty + 0.085}]
+    rect mcon [expr {$x1 + 0.6}] [expr {$ty - 0.085}] [expr {$x2 - 0.6}] [expr {$ty + 0.085}]
+    rect metal1 [expr {$x1 + 0.54}] [expr {$ty - 0.145}] [expr {$x2 - 0.54}] [expr {$ty + 0.145}]
+    dpin E vdd [expr {$x2 - 1.0}] $ty
+}
+
+# Combiner and follower in one cell, each branch under its switch
+# branch axes at 0, pitch and 2 pitch, as the switch cells abut
+proc draw_buffer {pitch} {
+    global pins tracks
+    array unset pins
+    array unset tracks
+    load buffer
+    box values 0 0 0 0
+
+    # sizes, as in the combiner and follower schematics
+    set cap 14.1
+    set pair_w 2; set pair_nf 10
+    set tail_w 8; set tail_nf 22
+    set load_l 2.6
+    set sf_w 4; set sf_nf 20
+    set sink_w 8; set sink_nf 20
+    set gate_l 10.11; set gate_nx 4
+
+    set track 0.8
+    set cap_top -1.0
+    set cap_height [expr {$cap + 0.4}]
+    set cap_width [expr {$cap + 1.86}]
+    set cap_bottom [expr {$cap_top - $cap_height}]
+    set e_top [expr {$cap_bottom - 1.6}]
+    set e_nets {gate1_p gate1_n gate2_p gate2_n gate3_p gate3_n vbc out_p out_n vdd}
+    channel E $e_top $track $e_nets
+    set row1_top [expr {$e_top - [llength $e_nets] * $track - 0.4}]
+    set f_top [expr {$row1_top - 14.3 - 0.8}]
+    set f_nets {tail1 tail2 tail3 nb_buf lo_p lo_n vss}
+    channel F $f_top $track $f_nets
+    set row2_top [expr {$f_top - [llength $f_nets] * $track - 0.4}]
+    set row2_bottom [expr {$row2_top - $tail_w - 1.74}]
+    channel G [expr {$row2_bottom - 0.8}] $track {vss}
+
+    foreach b {1 2 3} {
+        set axis [expr {($b - 1) * $pitch}]
+
+        # coupling caps, top plates toward the axis where the switch outputs land
+        set left [expr {$axis - 0.8 - $cap_width}]
+        place cin${b}_p sky130_fd_pr__cap_mim_m3_1 $left $cap_bottom w $cap l $cap
+        select cell cin${b}_p
+        sideways
+        select clear
+        place cin${b}_n sky130_fd_pr__cap_mim_m3_1 [expr {$axis + 0.8}] $cap_bottom w $cap l $cap
+        foreach {side x1 x2} [list p [expr {$axis - 3.0}] [expr {$axis - 0.8}] n [expr {$axis + 0.8}] [expr {$axis + 3.0}]] {
+            rect metal4 $x1 [expr {$cap_top - 4.0}] $x2 0.5
+            set xp [expr {$side eq "p" ? $x2 - 0.2 : $x1 + 0.2}]
+            port_label in${b}_$side metal4 [expr {$xp - 0.2}] -0.4 [expr {$xp + 0.2}] 0
+        }
+        foreach {side x} [list p [expr {$axis - 4.0}] n [expr {$axis + 4.0}]] {
+            rect metal3 [expr {$x - 0.4}] [expr {$cap_bottom - 0.8}] [expr {$x + 0.4}] [expr {$cap_bottom + 0.5}]
+            via2_at $x [expr {$cap_bottom - 0.4}]
+            pin E gate${b}_$side $x [expr {$cap_bottom - 0.4}]
+        }
+
+        # gate bias resistors at the column's edges, pair on the axis
+        set rp [snake rg${b}_p sky130_fd_pr__res_high_po_0p69 $gate_l $gate_nx [expr {$axis - 17.5}] [expr {$row1_top - 14.23}]]
+        set rn [snake rg${b}_n sky130_fd_pr__res_high_po_0p69 $gate_l $gate_nx [expr {$axis + 12.0}] [expr {$row1_top - 14.23}]]
+        foreach {r side} [list $rp p $rn n] {
+            lassign [dict get $r ends] end1 end2
+            set y [dict get $r pad_y]
+            if {$side eq "p"} { set to_gate $end2; set to_bias $end1 } else { set to_gate $end1; set to_bias $end2 }
+            dpin E gate${b}_$side $to_gate $y
+            dpin E vbc $to_bias $y
+            set ring [dict create rl [dict get $r rl] rr [dict get $r rr] rb [dict get $r rb] rt [dict get $r rt]]
+            edge_pin F vss $ring bottom [expr {([dict get $r rl] + [dict get $r rr]) / 2.0}]
+        }
+        set pair_height [expr {$pair_w + 1.74}]
+        set mp [mos m${b}_p sky130_fd_pr__nfet_01v8_lvt $pair_w 0.15 $pair_nf [expr {$axis - 7.6}] [expr {$row1_top - $pair_height}]]
+        set mn [mos m${b}_n sky130_fd_pr__nfet_01v8_lvt $pair_w 0.15 $pair_nf [expr {$axis + 1.5}] [expr {$row1_top - $pair_height}]]
+        foreach {m side drain gate_side} [list $mp p out_n left $mn n out_p right] {
+            set cy [dict get $m cy]
+            set high [expr {$cy + $pair_w / 2.0 - 0.3}]
+            set low [expr {$cy - $pair_w / 2.0 + 0.3}]
+            sd_bar $m 1 $high
+            sd_bar $m 0 $low
+            set cols [dict get $m cols]
+            pin E $drain [lindex $cols 1] $high
+            pin F tail$b [lindex $cols [expr {$gate_side eq "left" ? 4 : 6}]] $low
+            set bx [gate_loop $m $gate_side]
+            dpin E gate${b}_$side $bx [lindex [dict get $m padt] 1]
+            edge_pin F vss $m bottom [expr {$gate_side eq "left" ? [dict get $m rr] - 0.3 : [dict get $m rl] + 0.3}]
+        }
+
+        # tail under the pair
+        set tail_width [expr {$tail_nf * 0.79 + 1.31}]
+        set t [mos tail$b sky130_fd_pr__nfet_01v8 $tail_w 0.5 $tail_nf [expr {$axis - $tail_width / 2.0}] $row2_bottom]
+        set cy [dict get $t cy]
+        sd_bar $t 1 [expr {$cy + $tail_w / 2.0 - 0.3}]
+        sd_bar $t 0 [expr {$cy - $tail_w / 2.0 + 0.3}]
+        set cols [dict get $t cols]
+        pin F tail$b [lindex $cols 11] [expr {$cy + $tail_w / 2.0 - 0.3}]
+        pin G vss [lindex $cols 10] [expr {$cy - $tail_w / 2.0 + 0.3}]
+        set bx [gate_loop $t left]
+        dpin F nb_buf $bx [lindex [dict get $t padt] 1]
+        edge_pin G vss $t bottom [expr {[dict get $t rl] + 0.4}]
+    }
+
+    # loads and follower beyond the third branch, lo leaving on the right edge
+    set x [expr {2 * $pitch + 19.5}]
+    foreach side {p n} {
+        set r [res rload_$side sky130_fd_pr__res_high_po_5p73 $load_l $x [expr {$row1_top - $load_l - 5.5}]]
+        set cx [dict get $r cx]
+        dpin E vdd [expr {$cx - 1.5}] [dict get $r top]
+        dpin E out_$side [expr {$cx + 1.5}] [dict get $r bottom]
+        edge_pin F vss $r bottom [expr {$cx - 2.5}]
+        set x [expr {[dict get $r rr] + 1.4}]
+    }
+    set x [expr {$x + 2.5}]
+    set sf_height [expr {$sf_w + 1.74}]
+    foreach side {p n} {
+        set m [mos sf_$side sky130_fd_pr__nfet_01v8_lvt $sf_w 0.15 $sf_nf $x [expr {$row1_top - $sf_height}]]
+        set cy [dict get $m cy]
+        set high [expr {$cy + $sf_w / 2.0 - 0.3}]
+        set low [expr {$cy - $sf_w / 2.0 + 0.3}]
+        sd_bar $m 1 $high
+        sd_bar $m 0 $low
+        set cols [dict get $m cols]
+        pin E vdd [lindex $cols 1] $high
+        pin F lo_$side [lindex $cols 4] $low
+        set bx [gate_loop $m left]
+        dpin E out_$side $bx [lindex [dict get $m padt] 1]
+        edge_pin F lo_$side $m bottom [expr {[dict get $m rr] - 0.3}]
+        body_well $m
+        set sink_width [expr {$sink_nf * 0.79 + 1.31}]
+        set k [mos sink_$side sky130_fd_pr__nfet_01v8 $sink_w 0.5 $sink_nf $x $row2_bottom]
+        set cy [dict get $k cy]
+        sd_bar $k 1 [expr {$cy + $sink_w / 2.0 - 0.3}]
+        sd_bar $k 0 [expr {$cy - $sink_w / 2.0 + 0.3}]
+        set cols [dict get $k cols]
+        pin F lo_$side [lindex $cols 7] [expr {$cy + $sink_w / 2.0 - 0.3}]
+        pin G vss [lindex $cols 6] [expr {$cy - $sink_w / 2.0 + 0.3}]
+        set bx [gate_loop $k left]
+        dpin F nb_buf $bx [lindex [dict get $k padt] 1]
+        edge_pin G vss $k bottom [expr {[dict get $k rl] + 0.4}]
+        set x [expr {max([dict get $m rr], [dict get $k rr]) + 3.5}]
+    }
+
+    # ports and the vss riser at the left edge
+    global buffer_ports
+    set buffer_ports [dict create]
+    set x_left [expr {-19.0}]
+    set x_right [expr {$x + 1.0}]
+    riser vss [expr {$x_left + 0.8}] G F
+    foreach {chan net} {E vbc F nb_buf E vdd G vss} {
+        set ty $tracks($chan,$net)
+        dict set buffer_ports $net [list $x_left $ty]
+        pin $chan $net [expr {$x_left + 0.2}] $ty 0
+        port_label $net metal3 $x_left [expr {$ty - 0.2}] [expr {$x_left + 0.4}] [expr {$ty + 0.2}]
+    }
+    foreach net {lo_p lo_n} {
+        set ty $tracks(F,$net)
+        dict set buffer_ports $net [list $x_right $ty]
+        pin F $net [expr {$x_right - 0.2}] $ty 0
+        port_label $net metal3 [expr {$x_right - 0.4}] [expr {$ty - 0.2}] $x_right [expr {$ty + 0.2}]
+    }
+    foreach chan {E F G} { route $chan }
+}
+
+# The core: three switches side by side over the buffer
+proc cell_box {name} {
+    load $name
+    select top cell
+    set b [lmap v [box values] {expr {$v * 0.005}}]
+    select clear
+    return $b
+}
+
+proc place_cell {name use x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $name
+    identify $use
+}
+
+proc draw_hopcore {pitch} {
+    set switch [cell_box hopswitch]
+    set buffer [cell_box buffer]
+    load hopcore
+    box values 0 0 0 0
+
+    # each switch's axis at (b - 1) pitch; the buffer's top meets the switches' bottom
+    set switch_bottom [lindex $switch 1]
+    foreach b {1 2 3} {
+        set axis [expr {($b - 1) * $pitch}]
+        place_cell hopswitch xsw$b [expr {$axis + [lindex $switch 0]}] [lindex $switch 1]
+    }
+    place_cell buffer xbuf [lindex $buffer 0] [expr {$switch_bottom + [lindex $buffer 1] - 0.0}]
+    set core_bottom [expr {$switch_bottom + [lindex $buffer 1] - 1.0}]
+
+    # selects down past the buffer to the bottom edge
+    foreach b {1 2 3} {
+        set axis [expr {($b - 1) * $pitch}]
+        foreach {net dx} {sel 17.3 cal_sel 18.0} {
+            set x [expr {$axis + $dx}]
+            rect metal4 [expr {$x - 0.2}] $core_bottom [expr {$x + 0.2}] [expr {$switch_bottom + 0.5}]
+            port_label $net$b metal4 [expr {$x - 0.2}] $core_bottom [expr {$x + 0.2}] [expr {$core_bottom + 0.4}]
+        }
+    }
+    # feeds at the top edge
+    global switch_ports buffer_ports
+    foreach b {1 2 3} {
+        set axis [expr {($b - 1) * $pitch}]
+        foreach {net side} {tank_p p tank_n n} {
+            lassign [dict get $switch_ports $net] x1 y1 x2 y2
+            rect metal4 [expr {$x1 + $axis}] $y1 [expr {$x2 + $axis}] $y2
+            port_label feed${b}_$side metal4 [expr {$x1 + $axis}] $y1 [expr {$x2 + $axis}] $y2
+        }
+    }
+
+    # supplies joined on metal4 straps at the left edge
+    foreach {net x} {vdd -20.2 vss -21.5} {
+        set ys {}
+        foreach {ports dy} [list $switch_ports 0 $buffer_ports $switch_bottom] {
+            lassign [dict get $ports $net] x_edge ty
+            set ty [expr {$ty + $dy}]
+            rect metal3 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x_edge + 0.4}] [expr {$ty + 0.2}]
+            via3_at $x $ty
+            lappend ys $ty
+        }
+        set y1 [tcl::mathfunc::min {*}$ys]
+        set y2 [tcl::mathfunc::max {*}$ys]
+        rect metal4 [expr {$x - 0.4}] [expr {$y1 - 0.2}] [expr {$x + 0.4}] [expr {$y2 + 0.2}]
+        port_label $net metal4 [expr {$x - 0.4}] [expr {$y2 - 0.6}] [expr {$x + 0.4}] [expr {$y2 + 0.2}]
+    }
+
+    # the other ports on their tracks at the core's edges
+    foreach {ports net dy} [list $switch_ports cal_busy 0 $switch_ports vbs 0 $buffer_ports vbc $switch_bottom \
+                                 $buffer_ports nb_buf $switch_bottom $buffer_ports lo_p $switch_bottom $buffer_ports lo_n $switch_bottom] {
+        lassign [dict get $ports $net] x ty
+        set ty [expr {$ty + $dy}]
+        if {$net eq "lo_p" || $net eq "lo_n"} { set x1 [expr {$x - 0.4}]; set x2 $x } else { set x1 $x; set x2 [expr {$x + 0.4}] }
+        rect metal3 $x1 [expr {$ty - 0.2}] $x2 [expr {$ty + 0.2}]
+        port_label $net metal3 $x1 [expr {$ty - 0.2}] $x2 [expr {$ty + 0.2}]
+    }
+}
+
+# Cells
+
+draw_hopswitch
+draw_buffer 38.6
+draw_hopcore 38.6
+gds write $out/hopcore.gds
+
+quit -noprompt
