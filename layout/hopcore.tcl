@@ -217,7 +217,7 @@ proc edge_pin {chan net dev edge x} {
 
 # Switch cell
 proc draw_hopswitch {} {
-    global pins tracks
+    global pins tracks drops
     array unset pins
     array unset tracks
     load hopswitch
@@ -276,6 +276,13 @@ proc draw_hopswitch {} {
     # channel A, under the switch row
     set a_top [expr {$y_sw - 0.8}]
     channel A $a_top $pitch {vss sw_p sw_n gate3 gate1_p gate1_n out_p out_n gate2}
+
+    # vss shields on metal4 between the two taps and at the cell's edges, down to the vss track
+    foreach x {-18.0 0.0 19.4} {
+        pin A vss $x $a_top 0
+        lappend drops [list $x $a_top $a_top]
+        rect metal4 [expr {$x - 0.3}] $a_top [expr {$x + 0.3}] $feed_top
+    }
     set bx [gate_loop $m1p left]
     dpin A gate1_p $bx [lindex [dict get $m1p padb] 0]
     set bx [gate_loop $m1n right]
