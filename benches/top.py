@@ -12,6 +12,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CARRIERS = {1: 3432e6, 2: 3960e6, 3: 4488e6}
 BANDS = (1, 2, 3)
 LAST_CODE = 31
+RESET_CODE = 13
+# nominal frequency step per code at tt (%), for the first guess
+STEP_PCT = 0.6
+# at most this many trim runs; each measures all three oscillators
+TRIM_RUNS = 5
 
 # trim runs: band selected in each dwell, its start and end, and the window read (s)
 TRIM_DWELLS = [(1, 0.0, 7e-9, 4e-9), (2, 7e-9, 12.5e-9, 9.5e-9), (3, 12.5e-9, 18e-9, 15e-9)]
@@ -105,34 +110,41 @@ def error_pct(hertz, band):
     return 100 * (hertz - CARRIERS[band]) / CARRIERS[band]
 
 
-def predict(low, high, band):
-    """The code nearest the carrier if 1/f^2 is linear in code, from the ends of the bank."""
-    target = CARRIERS[band] ** -2
-    share = (target - low ** -2) / (high ** -2 - low ** -2)
-    return min(LAST_CODE, max(0, round(share * LAST_CODE)))
+def next_code(tried):
+    """The next code to try for one oscillator, from {code: error in %}, or None once the nearest is known.
+
+    A positive error is a high frequency, which wants more capacitance, so a higher code. The first guess
+    takes the nominal step per code; later ones draw a line through the two codes nearest the carrier.
+    The search ends when the best code's neighbour toward the carrier has been tried, or is off the bank.
+    """
+    best = min(tried, key=lambda code: abs(tried[code]))
+    toward = best + 1 if tried[best] > 0 else best - 1
+    if not 0 <= toward <= LAST_CODE or toward in tried:
+        return None
+    if len(tried) == 1:
+        guess = best + round(tried[best] / STEP_PCT)
+    else:
+        first, second = sorted(tried, key=lambda code: abs(tried[code]))[:2]
+        slope = (tried[second] - tried[first]) / (second - first)
+        guess = round(first - tried[first] / slope) if slope < 0 else toward
+    guess = min(LAST_CODE, max(0, guess))
+    return toward if guess in tried else guess
 
 
 def trim(environment, log):
     """Nearest code of each oscillator, each measured while selected. Returns codes and their errors in %."""
-    low = trim_frequencies({band: 0 for band in BANDS}, environment, "trim_code0")
-    high = trim_frequencies({band: LAST_CODE for band in BANDS}, environment, "trim_code31")
-    tried = {band: {0: error_pct(low[band], band), LAST_CODE: error_pct(high[band], band)} for band in BANDS}
-    codes = {band: predict(low[band], high[band], band) for band in BANDS}
-    for step in range(6):
-        wanted = {band: codes[band] for band in BANDS if codes[band] not in tried[band]}
-        if not wanted:
-            break
-        measured = trim_frequencies(codes, environment, f"trim_step{step}")
-        for band in wanted:
-            tried[band][codes[band]] = error_pct(measured[band], band)
+    tried = {band: {} for band in BANDS}
+    codes = {band: RESET_CODE for band in BANDS}
+    for step in range(TRIM_RUNS):
+        measured = trim_frequencies(codes, environment, f"trim_run{step}")
         for band in BANDS:
-            code = codes[band]
-            # a high frequency wants more capacitance, so a higher code
-            toward = code + 1 if tried[band][code] > 0 else code - 1
-            if 0 <= toward <= LAST_CODE and toward not in tried[band]:
-                codes[band] = toward
-            else:
-                codes[band] = min(tried[band], key=lambda known: abs(tried[band][known]))
+            tried[band][codes[band]] = error_pct(measured[band], band)
+        following = {band: next_code(tried[band]) for band in BANDS}
+        if all(code is None for code in following.values()):
+            break
+        # a band that is done keeps its best code while the others go on
+        codes = {band: following[band] if following[band] is not None else
+                 min(tried[band], key=lambda known: abs(tried[band][known])) for band in BANDS}
     codes = {band: min(tried[band], key=lambda known: abs(tried[band][known])) for band in BANDS}
     for band in BANDS:
         log(f"band {band}: " + ", ".join(f"code {code} {tried[band][code]:+.3f}%" for code in sorted(tried[band])))

@@ -183,12 +183,38 @@ def test_select_waves_are_one_hot():
     assert text[1].split()[1] == "1.8" and text[2].split()[1] == "0"
 
 
-def test_prediction_picks_the_code_nearest_in_capacitance():
-    # 1/f^2 linear in code: f(0) 3.75 GHz, f(31) 3.14 GHz, carrier 3.432 GHz
-    low, high = 3.75e9, 3.14e9
-    share = (3.432e9 ** -2 - low ** -2) / (high ** -2 - low ** -2)
-    assert top.predict(low, high, 1) == round(31 * share)
-    assert top.predict(high, low, 1) == round(31 * (1 - share))
+def bank_error(code, low=3.75e9, high=3.14e9, carrier=3.432e9):
+    """Carrier error in % of a bank whose 1/f^2 is linear in code between f(0) and f(31)."""
+    hertz = (low ** -2 + (high ** -2 - low ** -2) * code / 31) ** -0.5
+    return 100 * (hertz - carrier) / carrier
+
+
+def search(**bank):
+    tried = {}
+    code = top.RESET_CODE
+    while code is not None and len(tried) < 10:
+        tried[code] = bank_error(code, **bank)
+        code = top.next_code(tried)
+    return tried
+
+
+@pytest.mark.parametrize("carrier", [3.74e9, 3.6e9, 3.432e9, 3.3e9, 3.15e9])
+def test_search_ends_on_the_nearest_code(carrier):
+    tried = search(carrier=carrier)
+    nearest = min(range(32), key=lambda code: abs(bank_error(code, carrier=carrier)))
+    assert min(tried, key=lambda code: abs(tried[code])) == nearest
+    assert len(tried) <= top.TRIM_RUNS
+
+
+def test_search_stops_at_either_end_of_the_bank():
+    assert min(search(carrier=3.9e9)) == 0
+    assert max(search(carrier=3.0e9)) == 31
+
+
+def test_search_moves_toward_the_carrier_in_both_directions():
+    assert top.next_code({13: +2.0}) > 13
+    assert top.next_code({13: -2.0}) < 13
+    assert top.next_code({13: +0.2, 14: -0.5}) is None
 
 
 def test_a_silent_prescaler_is_a_full_error():
