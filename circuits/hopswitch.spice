@@ -9,10 +9,13 @@ xtap_p tank_p sw_p sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
 xtap_n tank_n sw_n sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
 
 * series pair
+* M1, M3 and M2 sit in an isolated p-well at vbs, the level of their channels. An on
+* gate carries the channel's ripple above vdd through its resistor, which against a
+* body at vss is more than the supply. The well also takes away the body effect.
 * 46 um for 35 ohm at ss_hot (1.62 V, channel at vbs), 21 ohm at tt, so an off
 * branch loses about 26 dB across the tap at 4488 MHz
-xm1_p sw_p gate1_p out_p vss sky130_fd_pr__nfet_01v8_lvt w=46 l=0.15 nf=8 ad=6.67 as=8.3375 pd=48.32 ps=60.4
-xm1_n sw_n gate1_n out_n vss sky130_fd_pr__nfet_01v8_lvt w=46 l=0.15 nf=8 ad=6.67 as=8.3375 pd=48.32 ps=60.4
+xm1_p sw_p gate1_p out_p vbs sky130_fd_pr__nfet_01v8_lvt w=46 l=0.15 nf=8 ad=6.67 as=8.3375 pd=48.32 ps=60.4
+xm1_n sw_n gate1_n out_n vbs sky130_fd_pr__nfet_01v8_lvt w=46 l=0.15 nf=8 ad=6.67 as=8.3375 pd=48.32 ps=60.4
 
 * shunts across the pair
 * Both shunts close across the pair, not to vss or vbs. Every channel then stays at
@@ -20,8 +23,8 @@ xm1_n sw_n gate1_n out_n vss sky130_fd_pr__nfet_01v8_lvt w=46 l=0.15 nf=8 ad=6.6
 * the shunt current returns locally without a bypass cap. To a differential signal a
 * device across the pair is two devices of twice its width to a virtual ground, so
 * M3 of 23 um matches an M1-wide shunt on each side and M2 of 12 um a half-width one.
-xm3 sw_p gate3 sw_n vss sky130_fd_pr__nfet_01v8_lvt w=23 l=0.15 nf=4 ad=3.335 as=5.0025 pd=24.16 ps=36.24
-xm2 out_p gate2 out_n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xm3 sw_p gate3 sw_n vbs sky130_fd_pr__nfet_01v8_lvt w=23 l=0.15 nf=4 ad=3.335 as=5.0025 pd=24.16 ps=36.24
+xm2 out_p gate2 out_n vbs sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * channel bias
 * About 3 kohm. A select edge kicks the channel common mode by about 0.1 V, and

@@ -237,7 +237,7 @@ proc draw_hopswitch {} {
     set lo [expr {$cy - 2.3}]
 
     # taps, mirror images, bottom plates toward the axis
-    set y_cap [expr {[dict get $m1p rt] + 2.0}]
+    set y_cap [expr {[dict get $m1p rt] + 2.5}]
     set tap_p [place tap_p sky130_fd_pr__cap_mim_m3_1 -9.0 $y_cap w 5.94 l 5.94]
     set tap_n [place tap_n sky130_fd_pr__cap_mim_m3_1 1.2 $y_cap w 5.94 l 5.94]
     select cell tap_n
@@ -275,10 +275,10 @@ proc draw_hopswitch {} {
 
     # channel A, under the switch row
     set a_top [expr {$y_sw - 0.8}]
-    channel A $a_top $pitch {vss sw_p sw_n gate3 gate1_p gate1_n out_p out_n gate2}
+    channel A $a_top $pitch {vss vbs vdd sw_p sw_n gate3 gate1_p gate1_n out_p out_n gate2}
 
     # vss shields on metal4 between the two taps and at the cell's edges, down to the vss track
-    foreach x {-18.0 0.0 19.4} {
+    foreach x {0.0 20.3} {
         pin A vss $x $a_top 0
         lappend drops [list $x $a_top $a_top]
         rect metal4 [expr {$x - 0.3}] $a_top [expr {$x + 0.3}] $feed_top
@@ -293,25 +293,29 @@ proc draw_hopswitch {} {
     pin A sw_n 2.6 $hi
     pin A out_p [dict get $m1p cx] $lo
     pin A out_n [dict get $m1n cx] $lo
-    edge_pin A vss $m1p bottom [expr {[dict get $m1p rl] + 1.2}]
-    edge_pin A vss $m3 bottom [expr {[dict get $m3 rl] + 0.4}]
-    edge_pin A vss $m1n bottom [expr {[dict get $m1n rr] - 1.2}]
+    edge_pin A vbs $m1p bottom [expr {[dict get $m1p rl] + 1.2}]
+    edge_pin A vbs $m3 bottom [expr {[dict get $m3 rl] + 0.4}]
+    edge_pin A vbs $m1n bottom [expr {[dict get $m1n rr] - 1.2}]
+
+    # the switch row's isolated p-well, its ring tapped to vdd along the bottom
+    body_well [dict get $m1p rl] [dict get $m1p rb] [dict get $m1n rr] [dict get $m1n rt] bottom A vdd -3.6
 
     # passives row: gate and bias resistors, M2 on the axis
-    set y_pass [expr {$a_top - 9 * $pitch - 8.3}]
-    set b_top [expr {$y_pass - 0.8}]
+    set y_pass [expr {$a_top - 11 * $pitch - 8.3}]
+    set b_top [expr {$y_pass - 2.3}]
     channel B $b_top $pitch {vss vbs drive_on drive_off vdd}
-    set x -15.455
-    foreach {use device l top bottom} {
-        rg1_p sky130_fd_pr__res_high_po_1p41 1.4 gate1_p drive_on
-        rb_swp sky130_fd_pr__res_high_po_0p35 2.3 sw_p vbs
-        rb_outp sky130_fd_pr__res_high_po_0p35 2.3 out_p vbs
-        rg3 sky130_fd_pr__res_high_po_1p41 1.4 gate3 drive_off
-        m2 {} 0 {} {}
-        rg2 sky130_fd_pr__res_high_po_1p41 1.4 gate2 drive_off
-        rb_outn sky130_fd_pr__res_high_po_0p35 2.3 out_n vbs
-        rb_swn sky130_fd_pr__res_high_po_0p35 2.3 sw_n vbs
-        rg1_n sky130_fd_pr__res_high_po_1p41 1.4 gate1_n drive_on
+    # ring left edges, mirror images about the axis; the gate3 and gate2 resistors stand clear
+    # of the out_p and out_n leads coming down from the switch row
+    foreach {use device l top bottom x} {
+        rg1_p sky130_fd_pr__res_high_po_1p41 1.4 gate1_p drive_on -17.455
+        rb_swp sky130_fd_pr__res_high_po_0p35 2.3 sw_p vbs -13.6
+        rb_outp sky130_fd_pr__res_high_po_0p35 2.3 out_p vbs -10.6
+        rg3 sky130_fd_pr__res_high_po_1p41 1.4 gate3 drive_off -6.555
+        m2 {} 0 {} {} -1.135
+        rg2 sky130_fd_pr__res_high_po_1p41 1.4 gate2 drive_off 3.845
+        rb_outn sky130_fd_pr__res_high_po_0p35 2.3 out_n vbs 8.95
+        rb_swn sky130_fd_pr__res_high_po_0p35 2.3 sw_n vbs 11.95
+        rg1_n sky130_fd_pr__res_high_po_1p41 1.4 gate1_n drive_on 14.745
     } {
         if {$use eq "m2"} {
             set m2 [mos m2 sky130_fd_pr__nfet_01v8_lvt 6 0.15 2 $x $y_pass]
@@ -323,15 +327,14 @@ proc draw_hopswitch {} {
             dpin A out_n [lindex $cols 1] $down
             set bx [gate_loop $m2 left]
             dpin A gate2 $bx [lindex [dict get $m2 padt] 1]
-            edge_pin B vss $m2 bottom [dict get $m2 cx]
-            set x [expr {[dict get $m2 rr] + 1.4}]
+            edge_pin B vbs $m2 bottom [dict get $m2 cx]
+            body_well {*}[ring_box $m2] bottom B vdd [expr {[dict get $m2 rr] + 0.6}]
             continue
         }
         set r [res $use $device $l $x $y_pass]
         dpin A $top [dict get $r cx] [dict get $r top]
         dpin B $bottom [dict get $r cx] [dict get $r bottom]
         edge_pin B vss $r bottom [expr {[dict get $r rl] + 0.3}]
-        set x [expr {[dict get $r rr] + 1.4}]
     }
 
     # logic: select and drivers, pfets over nfets
@@ -404,11 +407,13 @@ proc draw_hopswitch {} {
     }
 
     # risers at the left edge, ports and edge tracks
-    set x_left -18.6
-    riser vss -16.6 D A
-    riser drive_on -17.2 C B
-    riser drive_off -17.8 C B
-    set x_right 20.0
+    set x_left -21.0
+    riser vss -18.4 D A
+    riser vbs -18.9 B A
+    riser vdd -19.4 B A
+    riser drive_on -19.9 C B
+    riser drive_off -20.4 C B
+    set x_right 20.6
     set bottom [expr {$tracks(D,vss) - 1.0}]
     foreach {net x} {out_p -1.0 out_n 1.0} {
         drop4 A $net $x $bottom
@@ -445,12 +450,11 @@ proc snake {use device l nx x y} {
     return [dict create rl $rl rb $rb rr $rr rt $rt ends $ends pad_y [expr {$rb + 1.73}]]
 }
 
-# Deep n-well under a device whose body is not vss, closed by an n-well ring tapped to vdd on top
-proc body_well {dev} {
-    set x1 [expr {[dict get $dev rl] - 1.5}]
-    set y1 [expr {[dict get $dev rb] - 1.5}]
-    set x2 [expr {[dict get $dev rr] + 1.5}]
-    set y2 [expr {[dict get $dev rt] + 1.5}]
+# Deep n-well under devices whose body is not vss, closed by an n-well ring whose tap strip runs
+# along the top or bottom band and joins net in channel chan at x
+proc body_well {x1 y1 x2 y2 side chan net x} {
+    set x1 [expr {$x1 - 1.5}]; set y1 [expr {$y1 - 1.5}]
+    set x2 [expr {$x2 + 1.5}]; set y2 [expr {$y2 + 1.5}]
     rect dnwell $x1 $y1 $x2 $y2
     foreach {a b c d} [list [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y1 + 1.05}] \
                              [expr {$x1 - 0.4}] [expr {$y2 - 1.05}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}] \
@@ -458,13 +462,17 @@ proc body_well {dev} {
                              [expr {$x2 - 1.05}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]] {
         rect nwell $a $b $c $d
     }
-    set ty [expr {$y2 - 0.3}]
+    set ty [expr {$side eq "top" ? $y2 - 0.3 : $y1 + 0.3}]
     rect nsd [expr {$x1 + 0.5}] [expr {$ty - 0.25}] [expr {$x2 - 0.5}] [expr {$ty + 0.25}]
     rect nsc [expr {$x1 + 0.6}] [expr {$ty - 0.085}] [expr {$x2 - 0.6}] [expr {$ty + 0.085}]
     rect locali [expr {$x1 + 0.5}] [expr {$ty - 0.085}] [expr {$x2 - 0.5}] [expr {$ty + 0.085}]
     rect mcon [expr {$x1 + 0.6}] [expr {$ty - 0.085}] [expr {$x2 - 0.6}] [expr {$ty + 0.085}]
     rect metal1 [expr {$x1 + 0.54}] [expr {$ty - 0.145}] [expr {$x2 - 0.54}] [expr {$ty + 0.145}]
-    dpin E vdd [expr {$x2 - 1.0}] $ty
+    dpin $chan $net $x $ty
+}
+
+proc ring_box {dev} {
+    return [list [dict get $dev rl] [dict get $dev rb] [dict get $dev rr] [dict get $dev rt]]
 }
 
 # Combiner and follower in one cell, each branch under its switch
@@ -590,7 +598,7 @@ proc draw_buffer {pitch} {
         set bx [gate_loop $m left]
         dpin E out_$side $bx [lindex [dict get $m padt] 1]
         edge_pin F lo_$side $m bottom [expr {[dict get $m rr] - 0.3}]
-        body_well $m
+        body_well {*}[ring_box $m] top E vdd [expr {[dict get $m rr] + 0.5}]
         set sink_width [expr {$sink_nf * 0.79 + 1.31}]
         set k [mos sink_$side sky130_fd_pr__nfet_01v8 $sink_w 0.5 $sink_nf $x $row2_bottom]
         set cy [dict get $k cy]
@@ -677,7 +685,7 @@ proc draw_hopcore {pitch} {
     }
 
     # supplies joined on metal4 straps at the left edge
-    foreach {net x} {vdd -20.2 vss -21.5} {
+    foreach {net x} {vdd -22.2 vss -23.5} {
         set ys {}
         foreach {ports dy} [list $switch_ports 0 $buffer_ports $switch_bottom] {
             lassign [dict get $ports $net] x_edge ty
@@ -706,8 +714,8 @@ proc draw_hopcore {pitch} {
 # Cells
 
 draw_hopswitch
-draw_buffer 38.6
-draw_hopcore 38.6
+draw_buffer 41.6
+draw_hopcore 41.6
 gds write $out/hopcore.gds
 
 quit -noprompt
