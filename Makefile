@@ -3,23 +3,28 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: setup test unit layout signoff top op plots clean
+.PHONY: setup test unit layout extract signoff top op plots crossed clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # what CI runs
-test: unit layout signoff
+test: unit extract signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# drawn cells into build/layout, with their extraction
+# the drawn core into build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	mkdir -p build/layout
 	$(MAGIC) layout/hopcore.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q "^Error" build/layout/magic.log && { grep "^Error" build/layout/magic.log; exit 1; } || true
+
+# the core's extraction, matched to its schematic, with each transistor's fingers merged
+extract: layout
+	signoff extract signoff/hopcore.toml hopcore
+	$(PYTHON) scripts/merge_fingers.py build/extracted/hopcore.spice build/extracted/hopcore_merged.spice
 
 signoff:
 	@status=0; for config in $(SIGNED); do signoff run $$config || status=1; done; \
@@ -29,15 +34,20 @@ signoff:
 top:
 	signoff sim signoff/hopgen.toml top --corner tt
 
+# each block's shortest bench at the crossed corners, into doc/crossed_corners.rst
+crossed:
+	$(PYTHON) scripts/crossed.py
+
 # operating point of every current source at every corner
 op:
 	$(PYTHON) scripts/op_table.py
 
-# doc/hop.png and doc/spectrum.png from the top and iso benches at tt
+# doc/hop.png and doc/spectrum.png from the top and iso benches at tt, doc/hopcore.png from the layout
 plots:
 	signoff sim signoff/hopgen.toml top --corner tt --out build/plots/top
 	signoff sim signoff/hopgen.toml iso --corner tt --samples 0 --out build/plots/iso
 	$(PYTHON) scripts/plots.py build/plots/top/spec/top/tt build/plots/iso/spec/iso/tt
+	$(PYTHON) scripts/layout_png.py
 
 clean:
 	rm -rf build

@@ -21,17 +21,16 @@ xvco1 vdd 0 tank1_p tank1_n nb_vco code1_0 code1_1 code1_2 code1_3 code1_4 lcvco
 xvco2 vdd 0 tank2_p tank2_n nb_vco code2_0 code2_1 code2_2 code2_3 code2_4 lcvco
 xvco3 vdd 0 tank3_p tank3_n nb_vco code3_0 code3_1 code3_2 code3_3 code3_4 lcvco
 
-* switches, and the buffer that loads them
-xsw1 vdd 0 feed1_p feed1_n sw1_p sw1_n sel1 cal_sel1 cal_busy vbs hopswitch
-xsw2 vdd 0 feed2_p feed2_n sw2_p sw2_n sel2 cal_sel2 cal_busy vbs hopswitch
-xsw3 vdd 0 feed3_p feed3_n sw3_p sw3_n sel3 cal_sel3 cal_busy vbs hopswitch
-xcomb vdd 0 sw1_p sw1_n sw2_p sw2_n sw3_p sw3_n comb_p comb_n nb_buf vbc combiner
-xfol vdd 0 comb_p comb_n lo_p lo_n nb_buf follower
+* the core, which loads them
+xcore vdd 0 feed1_p feed1_n feed2_p feed2_n feed3_p feed3_n sel1 sel2 sel3 cal_sel1 cal_sel2 cal_sel3
++ cal_busy vbs vbc nb_buf lo_p lo_n hopcore
 xmix vmix 0 lo_p lo_n mixer_quad
 
-* estimated wire loads, as in the core netlist
+* estimated wire loads on the core's outer ports, as in the generator's netlist
 xwires tank1_p tank1_n tank2_p tank2_n tank3_p tank3_n feed1_p feed1_n feed2_p feed2_n feed3_p feed3_n
-+ sw1_p sw1_n sw2_p sw2_n sw3_p sw3_n 0 branch_wires
++ 0 feed_wires
+cwlp lo_p 0 15f
+cwln lo_n 0 15f
 
 * hop = 0 for the start-up run, 1 for the hop sequence
 .param hop = 0
@@ -82,8 +81,8 @@ rcb cb cal_busy 1k
 .control
 save v(vdd) v(tank1_p) v(tank1_n) v(tank2_p) v(tank2_n) v(tank3_p) v(tank3_n)
 + i(vosc1) i(vosc2) i(vosc3)
-+ v(xsw1.gate1_p) v(xsw1.gate3) v(xsw1.gate2) v(xsw2.gate1_p) v(xsw2.gate3) v(xsw2.gate2)
-+ v(xsw3.gate1_p) v(xsw3.gate3) v(xsw3.gate2)
++ v(xcore.xsw1.gate1_p) v(xcore.xsw1.gate3) v(xcore.xsw1.gate2) v(xcore.xsw2.gate1_p) v(xcore.xsw2.gate3) v(xcore.xsw2.gate2)
++ v(xcore.xsw3.gate1_p) v(xcore.xsw3.gate3) v(xcore.xsw3.gate2)
 
 * start-up at code 31 with every switch off
 * Code 31 has the least loop gain. The coil loss is a series resistance, so Rp
@@ -182,18 +181,18 @@ let osc3_ma = -1e3 * osc3_current
 meas tran vsupply find supply at=1n
 let low = 0.1 * vsupply
 let high = 0.9 * vsupply
-meas tran edge1 trig v(xsw1.gate1_p) val=$&low rise=1 td=0.5n targ v(xsw1.gate1_p) val=$&high rise=1 td=0.5n
-meas tran edge2 trig v(xsw1.gate1_p) val=$&high fall=1 td=8n targ v(xsw1.gate1_p) val=$&low fall=1 td=8n
-meas tran edge3 trig v(xsw1.gate3) val=$&high fall=1 td=0.5n targ v(xsw1.gate3) val=$&low fall=1 td=0.5n
-meas tran edge4 trig v(xsw1.gate3) val=$&low rise=1 td=8n targ v(xsw1.gate3) val=$&high rise=1 td=8n
-meas tran edge5 trig v(xsw1.gate2) val=$&high fall=1 td=0.5n targ v(xsw1.gate2) val=$&low fall=1 td=0.5n
-meas tran edge6 trig v(xsw1.gate2) val=$&low rise=1 td=8n targ v(xsw1.gate2) val=$&high rise=1 td=8n
-meas tran edge7 trig v(xsw2.gate1_p) val=$&low rise=1 td=8n targ v(xsw2.gate1_p) val=$&high rise=1 td=8n
-meas tran edge8 trig v(xsw2.gate1_p) val=$&high fall=1 td=14n targ v(xsw2.gate1_p) val=$&low fall=1 td=14n
-meas tran edge9 trig v(xsw2.gate3) val=$&high fall=1 td=8n targ v(xsw2.gate3) val=$&low fall=1 td=8n
-meas tran edge10 trig v(xsw2.gate3) val=$&low rise=1 td=14n targ v(xsw2.gate3) val=$&high rise=1 td=14n
-meas tran edge11 trig v(xsw3.gate1_p) val=$&low rise=1 td=14n targ v(xsw3.gate1_p) val=$&high rise=1 td=14n
-meas tran edge12 trig v(xsw3.gate3) val=$&high fall=1 td=14n targ v(xsw3.gate3) val=$&low fall=1 td=14n
+meas tran edge1 trig v(xcore.xsw1.gate1_p) val=$&low rise=1 td=0.5n targ v(xcore.xsw1.gate1_p) val=$&high rise=1 td=0.5n
+meas tran edge2 trig v(xcore.xsw1.gate1_p) val=$&high fall=1 td=8n targ v(xcore.xsw1.gate1_p) val=$&low fall=1 td=8n
+meas tran edge3 trig v(xcore.xsw1.gate3) val=$&high fall=1 td=0.5n targ v(xcore.xsw1.gate3) val=$&low fall=1 td=0.5n
+meas tran edge4 trig v(xcore.xsw1.gate3) val=$&low rise=1 td=8n targ v(xcore.xsw1.gate3) val=$&high rise=1 td=8n
+meas tran edge5 trig v(xcore.xsw1.gate2) val=$&high fall=1 td=0.5n targ v(xcore.xsw1.gate2) val=$&low fall=1 td=0.5n
+meas tran edge6 trig v(xcore.xsw1.gate2) val=$&low rise=1 td=8n targ v(xcore.xsw1.gate2) val=$&high rise=1 td=8n
+meas tran edge7 trig v(xcore.xsw2.gate1_p) val=$&low rise=1 td=8n targ v(xcore.xsw2.gate1_p) val=$&high rise=1 td=8n
+meas tran edge8 trig v(xcore.xsw2.gate1_p) val=$&high fall=1 td=14n targ v(xcore.xsw2.gate1_p) val=$&low fall=1 td=14n
+meas tran edge9 trig v(xcore.xsw2.gate3) val=$&high fall=1 td=8n targ v(xcore.xsw2.gate3) val=$&low fall=1 td=8n
+meas tran edge10 trig v(xcore.xsw2.gate3) val=$&low rise=1 td=14n targ v(xcore.xsw2.gate3) val=$&high rise=1 td=14n
+meas tran edge11 trig v(xcore.xsw3.gate1_p) val=$&low rise=1 td=14n targ v(xcore.xsw3.gate1_p) val=$&high rise=1 td=14n
+meas tran edge12 trig v(xcore.xsw3.gate3) val=$&high fall=1 td=14n targ v(xcore.xsw3.gate3) val=$&low fall=1 td=14n
 let gate_tau_ps = 1e12 * max(edge1, max(edge2, max(edge3, max(edge4, max(edge5, max(edge6, max(edge7, max(edge8, max(edge9, max(edge10, max(edge11, edge12))))))))))) / ln(9)
 
 print amplitude_change_pct freq_step_pct gate_tau_ps
