@@ -11,6 +11,11 @@ cdiv div_out 0 2f
 .ic v(xtb.xgen.tank2_p)={vdd+0.02} v(xtb.xgen.tank2_n)={vdd-0.02}
 .ic v(xtb.xgen.tank3_p)={vdd+0.02} v(xtb.xgen.tank3_n)={vdd-0.02}
 
+* The dividers are symmetric, so a few mV on their master latches lets them leave the balanced
+* point that a noiseless simulation would keep.
+.ic v(xtb.xgen.xpre.xdiv1.m_p)={vdd-0.198} v(xtb.xgen.xpre.xdiv1.m_n)={vdd-0.202}
+.ic v(xtb.xgen.xpre.xdiv2.m_p)={vdd-0.198} v(xtb.xgen.xpre.xdiv2.m_n)={vdd-0.202}
+
 .control
 * quiescent headroom (vds less vdsat) and current of every tail and sink
 op
@@ -38,10 +43,16 @@ let hr_div2_master = @m.xtb.xgen.xpre.xdiv2.xmtail.msky130_fd_pr__nfet_01v8[vds]
 let id_div2_master = @m.xtb.xgen.xpre.xdiv2.xmtail.msky130_fd_pr__nfet_01v8[id]
 let hr_div2_slave = @m.xtb.xgen.xpre.xdiv2.xstail.msky130_fd_pr__nfet_01v8[vds] - @m.xtb.xgen.xpre.xdiv2.xstail.msky130_fd_pr__nfet_01v8[vdsat]
 let id_div2_slave = @m.xtb.xgen.xpre.xdiv2.xstail.msky130_fd_pr__nfet_01v8[id]
+let hr_lim1 = @m.xtb.xgen.xpre.xlim1.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xtb.xgen.xpre.xlim1.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+let id_lim1 = @m.xtb.xgen.xpre.xlim1.xtail.msky130_fd_pr__nfet_01v8[id]
+let hr_lim2 = @m.xtb.xgen.xpre.xlim2.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xtb.xgen.xpre.xlim2.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+let id_lim2 = @m.xtb.xgen.xpre.xlim2.xtail.msky130_fd_pr__nfet_01v8[id]
+let hr_lim3 = @m.xtb.xgen.xpre.xlim3.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xtb.xgen.xpre.xlim3.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+let id_lim3 = @m.xtb.xgen.xpre.xlim3.xtail.msky130_fd_pr__nfet_01v8[id]
 let hr_conv = @m.xtb.xgen.xpre.xconv.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xtb.xgen.xpre.xconv.xtail.msky130_fd_pr__nfet_01v8[vdsat]
 let id_conv = @m.xtb.xgen.xpre.xconv.xtail.msky130_fd_pr__nfet_01v8[id]
-print hr_vco1 hr_vco2 hr_vco3 hr_comb1 hr_comb2 hr_comb3 hr_fol_p hr_fol_n hr_div1_master hr_div1_slave hr_div2_master hr_div2_slave hr_conv
-print id_vco1 id_vco2 id_vco3 id_comb1 id_comb2 id_comb3 id_fol_p id_fol_n id_div1_master id_div1_slave id_div2_master id_div2_slave id_conv
+print hr_vco1 hr_vco2 hr_vco3 hr_comb1 hr_comb2 hr_comb3 hr_fol_p hr_fol_n hr_lim1 hr_lim2 hr_lim3 hr_div1_master hr_div1_slave hr_div2_master hr_div2_slave hr_conv
+print id_vco1 id_vco2 id_vco3 id_comb1 id_comb2 id_comb3 id_fol_p id_fol_n id_lim1 id_lim2 id_lim3 id_div1_master id_div1_slave id_div2_master id_div2_slave id_conv
 let lo_cm = (v(lo_p) + v(lo_n)) / 2
 let comb_cm = (v(xtb.xgen.xcore.comb_p) + v(xtb.xgen.xcore.comb_n)) / 2
 let vbs = v(xtb.xgen.vbs)

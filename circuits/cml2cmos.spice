@@ -4,10 +4,10 @@
 
 * differential pair into a pfet mirror
 
-* 0.5 mA tail at the 25 uA/um reference density
-xtail t tail vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2
-+ ad=2.9 as=5.8 pd=20.58 ps=41.16
-* pair switched fully by the 0.35 V single-ended swing of the second divider
+* 0.5 mA tail at the 12.5 uA/um reference density
+xtail t tail vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
++ ad=5.8 as=8.7 pd=41.16 ps=61.74
+* pair switched fully by the second divider, about 0.3 V a side after its coupling caps
 xin_p mir in_p t vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 xin_n amp in_n t vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15

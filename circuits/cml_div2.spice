@@ -1,12 +1,12 @@
 * cml_div2: CML master-slave divide-by-2
 
 * The slave output returns crossed to the master, so out_p toggles once per clock period.
-* Tail current is 25 uA per um of wtail. The load is res_high_po of rwid by rlen.
-.subckt cml_div2 vdd vss clk_p clk_n out_p out_n tail wtail=50 wclk=20 wtrack=20 whold=24 rwid=4 rlen=3.1
+* Tail current is 12.5 uA per um of wtail. The load is res_high_po of rwid by rlen.
+.subckt cml_div2 vdd vss clk_p clk_n out_p out_n tail wtail=100 wclk=20 wtrack=20 whold=24 rwid=4 rlen=3.1
 
 * master latch, transparent while clk_p is high
 
-* tail mirrored from the local 25 uA/um reference, L of the reference
+* tail mirrored from the local 12.5 uA/um reference, L of the reference
 xmtail mt tail vss vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.5 nf=4
 + ad={0.29*wtail/2} as={0.29*wtail*3/4} pd={4*(wtail/4+0.29)} ps={6*(wtail/4+0.29)}
 * clock pair, wide for about 30 uA/um so that 150 mV of clock steers most of the tail
@@ -25,10 +25,8 @@ xmhd_p m_n m_p mhld vss sky130_fd_pr__nfet_01v8_lvt w={whold} l=0.15 nf=2
 xmhd_n m_p m_n mhld vss sky130_fd_pr__nfet_01v8_lvt w={whold} l=0.15 nf=2
 + ad={0.29*whold/2} as={0.29*whold} pd={2*(whold/2+0.29)} ps={4*(whold/2+0.29)}
 * loads for 0.4 V of single-ended swing
-* The m_n load is made 2% longer on purpose. A noiseless simulation can otherwise hold the
-* divider at its balanced point for good, and the offset is well inside real mismatch.
 xmr_p vdd m_p vss sky130_fd_pr__res_high_po w={rwid} l={rlen}
-xmr_n vdd m_n vss sky130_fd_pr__res_high_po w={rwid} l={1.02*rlen}
+xmr_n vdd m_n vss sky130_fd_pr__res_high_po w={rwid} l={rlen}
 
 * slave latch, transparent while clk_n is high
 

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each failure met while designing the first cut, with its cause and its fix. Figures are schematic
-transistor-level runs at tt unless a corner is named.
+Each failure met while designing, with its cause and its fix. Figures are schematic transistor-level
+runs at tt unless a corner or the extracted core is named.
 
 Oscillator and switch
 ---------------------
@@ -67,8 +67,9 @@ First divider did not divide
    gain of about 2 at 0.4 V of swing.
 
 Second divider held at its balanced point
-   A perfectly symmetric divider sits at its balance point for good in a noiseless simulation. One master
-   load is 2% longer, well inside real mismatch.
+   A perfectly symmetric divider sits at its balance point for good in a noiseless simulation. The first
+   cut made one master load 2% longer, which a drawn divider would carry as an offset. The dividers are
+   symmetric again, and the benches set a few millivolts on the master latches with an initial condition.
 
 Slow tail start at ss_cold
    The pass gate on the nb_pre line had neither device well on near 1 V, and the tail gates took over 80 ns
@@ -83,3 +84,91 @@ Prescaler current while off
    converter's clamp to vss drew current through both input devices. The mirror gates are now pulled up
    while disabled, and the converter output is held high, with a third inverter so that the TSPC clock
    rests low. It draws 0.4 uA off.
+
+Bench drove twice the specified swing
+   The prescaler bench drove 0.15 V a side (0.6 V pp differential) while its row asks for 300 mV pp, so
+   the row was shown met on a bench that did not test it. At 0.075 V a side the first cut divided 3.0 GHz
+   by 12.8 at tt, because the AC-coupled clock was too weak and the first divider ran at its own rate. The
+   drive is corrected, and a limiting CML input stage now sits between the coupling caps and the first
+   divider.
+
+First divider tails in triode at a crossing
+   With a 0.39 V clock common-mode drop and tails at 25 uA/um, the first divider's tails kept only
+   0.066 V over vdsat at ss, 85 C with low resistors, because the drop shrinks 15% with the poly sheet.
+   The tails now run at 12.5 uA/um (vdsat 0.21 V at ss_hot) on a 0.49 V drop, which leaves 0.127 V there.
+
+Two limiter stages were not enough
+   Two stages gave no output at 3.0 GHz at ss, 85 C with low resistors, and none at 4.94 GHz at ss, -40 C
+   with low resistors. A stage gains only about 2.2 at 3 GHz in the slow corners, so the clock was not
+   switched fully. Three stages divide there, and still do at 0.035 V a side.
+
+Converter without headroom at ss_cold
+   The CML-to-CMOS converter's pfet diode takes 1.11 V at ss_cold, which left no room under an input pair
+   whose gates sat at the second divider's output level near vdd, and 4.94 GHz gave no output at ss,
+   -40 C with low resistors. The converter input is now AC coupled down to the clock common mode.
+
+Off current read too high
+   Read 10 ns after pre_en fell, the off current was 17 to 26 uA, because the coupling caps were still
+   charging through their 10 kohm resistors. It is now taken from a separate short run that starts
+   disabled (0.1 to 0.5 uA), and the clock common mode is grounded while disabled.
+
+Device voltages
+---------------
+
+Off bank switches above their rating
+   Each off switch node was returned by its bleed resistor to the inverted bit, so it sat at vdd with its
+   gate at 0 V, and the bank node swung up to 2.43 V at tt (code 0). Each node now has a second equal
+   resistor to vss, so an off switch sits near half of vdd (1.59 V worst at ff_cold).
+
+Pair body at vss
+   The tanks swing to vdd plus their peak, so the cross-coupled pair saw 2.51 V from gate and drain to body
+   at tt. The pair now sits in an isolated p-well tied to its tail, which the layout must draw in deep
+   n-well. This also removes the body effect and raises the tail by 0.09 V.
+
+Bank range lost to the new bias
+   At half of vdd the off switches' junctions carry more capacitance, so code 13 fell 0.7% and code 0
+   moved from +8.6% to +8.1% of code 13. The bank MIMs were widened by 4.4% and the fixed cap cut from
+   531 to 515 fF, which restored +8.65% and -9.63% with code 13 within 0.11% of each carrier.
+
+On-switch gates above the supply
+   An on bank switch's channel carries the tank's common mode at twice the carrier, and its weakly driven
+   gate followed it to 59 mV above vdd at ff_cold (2.04 V). The gate inverters now run from a divider rail
+   at about 0.92 of vdd with a 3.2 pF bypass, which leaves at least 0.09 V below the supply at every
+   corner.
+
+Series switch gates above the supply
+   An on M1 gate sits behind its 600 ohm resistor and carries the channel's ripple through its own gate
+   capacitance, 0.13 V above vdd at tt and 2.19 V from gate to body at ff_cold. M3 and M2 reached 2.03 V
+   the same way. The three devices now sit in an isolated p-well at vbs, the DC level of their channels,
+   so no terminal pair exceeds the supply. A rail below vdd for the gates would have cost overdrive at
+   ss_cold, where M1 has only 0.23 V of it at the channel's peak.
+
+Stress bench withheld its figure
+   Started 0.2 V a side off balance, the code 31 tanks were still settling down by 2.1% in the first
+   dwell, and a guard against change in either direction withheld the figure. The guard now rejects only
+   a tank that is still growing, because one settling from above only reads high.
+
+Layout
+------
+
+Via enclosures
+   Vias placed as bare 0.26 um contact areas broke the one-direction enclosure rules of metal 1 and metal 2
+   (via.5a, met2.5), and a strip of local interconnect contacts on a guard ring broke met1.4 at its ends.
+   Each via now carries its own metal pads, 0.03 um longer in one direction.
+
+Well spacing in the pfet row
+   The generator gives each pfet its own n-well, and neighbours 1.4 um apart sat closer than the 1.27 um
+   well spacing. The row now has one well.
+
+Notches in the routing channels
+   Via landing pads wider than the metal 3 track left notches narrower than 0.3 um, which Magic flags as
+   spacing errors. Tracks are now as wide as the pads, and metal 3 painted after a via no longer cuts it.
+
+Deep n-well too close to the logic's well
+   The output shunt's isolated well sat 3.6 um from the pfet row's n-well, against the 4.5 um rule. The
+   channel under the passives row is 1.5 um taller.
+
+Generic poly resistors after a second GDS write
+   Writing the switch cell's GDS and then the core's in one Magic session left the high-resistance poly
+   marker out of the second file, and LVS read every res_high_po as a generic poly resistor. The script
+   now writes only the core.

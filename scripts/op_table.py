@@ -13,6 +13,7 @@ HEADROOM = [
     ("vco1", "Oscillator 1 tail"), ("vco2", "Oscillator 2 tail"), ("vco3", "Oscillator 3 tail"),
     ("comb1", "Combiner tail 1"), ("comb2", "Combiner tail 2"), ("comb3", "Combiner tail 3"),
     ("fol_p", "Follower sink, lo_p"), ("fol_n", "Follower sink, lo_n"),
+    ("lim1", "Limiter stage 1 tail"), ("lim2", "Limiter stage 2 tail"), ("lim3", "Limiter stage 3 tail"),
     ("div1_master", "First divider, master tail"), ("div1_slave", "First divider, slave tail"),
     ("div2_master", "Second divider, master tail"), ("div2_slave", "Second divider, slave tail"),
     ("conv", "CML-to-CMOS tail"),
