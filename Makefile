@@ -23,7 +23,7 @@ layout:
 
 # the core's extraction, matched to its schematic, with each transistor's fingers merged
 extract: layout
-	signoff extract signoff/hopcore.toml hopcore
+	signoff extract -D merged= signoff/hopcore.toml hopcore
 	$(PYTHON) scripts/merge_fingers.py build/extracted/hopcore.spice build/extracted/hopcore_merged.spice
 
 signoff:

@@ -275,7 +275,7 @@ proc draw_hopswitch {} {
 
     # channel A, under the switch row
     set a_top [expr {$y_sw - 0.8}]
-    channel A $a_top $pitch {vss vbs vdd sw_p sw_n gate3 gate1_p gate1_n out_p out_n gate2}
+    channel A $a_top $pitch {vss vbs vdd sw_p gate3 sw_n gate1_p out_p gate2 out_n gate1_n}
 
     # vss shields on metal4 between the two taps and at the cell's edges, down to the vss track
     foreach x {0.0 20.3} {
@@ -415,7 +415,7 @@ proc draw_hopswitch {} {
     riser drive_off -20.4 C B
     set x_right 20.6
     set bottom [expr {$tracks(D,vss) - 1.0}]
-    foreach {net x} {out_p -1.0 out_n 1.0} {
+    foreach {net x} {out_p -2.4 out_n 2.4} {
         drop4 A $net $x $bottom
         port_label $net metal4 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$bottom + 0.4}]
     }
@@ -487,10 +487,10 @@ proc draw_buffer {pitch} {
     # sizes, as in the combiner and follower schematics
     set cap 14.1
     set pair_w 2; set pair_nf 10
-    set tail_w 8; set tail_nf 22
+    set tail_w 8; set tail_nf 33
     set load_l 2.6
     set sf_w 4; set sf_nf 20
-    set sink_w 8; set sink_nf 20
+    set sink_w 8; set sink_nf 30
     set gate_l 10.11; set gate_nx 4
 
     set track 0.8
@@ -499,7 +499,7 @@ proc draw_buffer {pitch} {
     set cap_width [expr {$cap + 1.86}]
     set cap_bottom [expr {$cap_top - $cap_height}]
     set e_top [expr {$cap_bottom - 1.6}]
-    set e_nets {gate1_p gate1_n gate2_p gate2_n gate3_p gate3_n vbc out_p out_n vdd}
+    set e_nets {vbc gate1_p gate1_n gate2_p gate2_n gate3_p gate3_n vdd out_p vss out_n}
     channel E $e_top $track $e_nets
     set row1_top [expr {$e_top - [llength $e_nets] * $track - 0.4}]
     set f_top [expr {$row1_top - 14.3 - 0.8}]
@@ -619,6 +619,7 @@ proc draw_buffer {pitch} {
     set x_left [expr {-19.0}]
     set x_right [expr {$x + 1.0}]
     riser vss [expr {$x_left + 0.8}] G F
+    riser vss [expr {$x_left + 1.4}] F E
     foreach {chan net} {E vbc F nb_buf E vdd G vss} {
         set ty $tracks($chan,$net)
         dict set buffer_ports $net [list $x_left $ty]
