@@ -5,18 +5,19 @@ vdd vdd 0 {vdd}
 vmix vmix 0 {vdd}
 
 * band selects with 100 ps edges, prescaler off
-vs1 s1 0 pwl(0 {vdd} 28n {vdd} 28.1n 0)
-vs2 s2 0 pwl(0 0 28n 0 28.1n {vdd} 48n {vdd} 48.1n 0)
-vs3 s3 0 pwl(0 0 48n 0 48.1n {vdd})
+vs1 s1 0 pwl(0 {vdd} 17n {vdd} 17.1n 0)
+vs2 s2 0 pwl(0 0 17n 0 17.1n {vdd} 33n {vdd} 33.1n 0)
+vs3 s3 0 pwl(0 0 33n 0 33.1n {vdd})
 xtb vdd vmix s1 s2 s3 0 lo_p lo_n div_out testbed
 cdiv div_out 0 2f
 
-* A small imbalance on each tank starts the oscillators within the first dwell.
-.ic v(xtb.xgen.tank1_p)={vdd+0.02} v(xtb.xgen.tank1_n)={vdd-0.02}
-.ic v(xtb.xgen.tank2_p)={vdd+0.02} v(xtb.xgen.tank2_n)={vdd-0.02}
-.ic v(xtb.xgen.tank3_p)={vdd+0.02} v(xtb.xgen.tank3_n)={vdd-0.02}
+* Each tank starts 0.2 V a side off balance, near its final swing, so that the first dwell
+* settles within 4 ns.
+.ic v(xtb.xgen.tank1_p)={vdd+0.2} v(xtb.xgen.tank1_n)={vdd-0.2}
+.ic v(xtb.xgen.tank2_p)={vdd+0.2} v(xtb.xgen.tank2_n)={vdd-0.2}
+.ic v(xtb.xgen.tank3_p)={vdd+0.2} v(xtb.xgen.tank3_n)={vdd-0.2}
 
-.tran 2p 68n 0 2p
+.tran 2p 49n 0 2p
 .control
 save v(lo_p) v(lo_n) v(xtb.xgen.tank1_p) v(xtb.xgen.tank1_n) v(xtb.xgen.tank2_p) v(xtb.xgen.tank2_n) v(xtb.xgen.tank3_p) v(xtb.xgen.tank3_n)
 run

@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waves  # noqa: E402
 
 # band selected in each dwell, and the settled window read in it (s)
-DWELLS = [(1, 14e-9, 27e-9), (2, 34e-9, 47e-9), (3, 54e-9, 67e-9)]
+DWELLS = [(1, 4e-9, 17e-9), (2, 20e-9, 33e-9), (3, 36e-9, 49e-9)]
 BANDS = (1, 2, 3)
 
 

@@ -19,18 +19,18 @@ STEP_PCT = 0.6
 TRIM_RUNS = 5
 
 # trim runs: band selected in each dwell, its start and end, and the window read (s)
-TRIM_DWELLS = [(1, 0.0, 7e-9, 4e-9), (2, 7e-9, 12.5e-9, 9.5e-9), (3, 12.5e-9, 18e-9, 15e-9)]
+TRIM_DWELLS = [(1, 0.0, 6e-9, 3.5e-9), (2, 6e-9, 10.5e-9, 8e-9), (3, 10.5e-9, 15e-9, 12.5e-9)]
 
-# hop run: start-up on band 1, then the sequence 1, 2, 3, 1, 3, 2, 1 in dwells of 8 ns
-FIRST_DWELL = 12e-9
-DWELL = 8e-9
+# hop run: start-up on band 1, then the sequence 1, 2, 3, 1, 3, 2, 1 in dwells of 6.5 ns
+FIRST_DWELL = 8e-9
+DWELL = 6.5e-9
 SEQUENCE = (1, 2, 3, 1, 3, 2, 1)
-SETTLED_FROM = 5e-9
+SETTLED_FROM = 4.5e-9
 
 # The calibration FSM waits four reference cycles after raising pre_en before it counts.
 REFERENCE = 66e6
 PRESCALER_WAIT = 4 / REFERENCE
-DIVIDED_CYCLES = 2
+DIVIDED_CYCLES = 1
 PRESCALE = 32
 
 
@@ -74,7 +74,8 @@ def deck(codes, dwells, stop, vdd, header, netlist, pre_en_at=None, name="run"):
               "xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
               "xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88",
               ".ends counter_input"]
-    lines += [f".ic v(xtb.xgen.tank{band}_p)={{vdd+0.02}} v(xtb.xgen.tank{band}_n)={{vdd-0.02}}" for band in BANDS]
+    # each tank starts 0.2 V a side off balance, near its final swing, so that the dwells can be short
+    lines += [f".ic v(xtb.xgen.tank{band}_p)={{vdd+0.2}} v(xtb.xgen.tank{band}_n)={{vdd-0.2}}" for band in BANDS]
     lines += [f".tran 2p {stop * 1e9:.6g}n 0 2p", ".control",
               "save v(lo_p) v(lo_n) v(xtb.sel1) v(xtb.sel2) v(xtb.sel3) v(div_out) i(vdd)", "run",
               "set wr_singlescale", "set wr_vecnames", "let lo = v(lo_p) - v(lo_n)", "let supply = -i(vdd)"]
@@ -172,7 +173,7 @@ def analyse_hops(data, vdd):
             worst_period, worst_amplitude = max(worst_period, period), max(worst_amplitude, amplitude)
         figures[f"hop_period{suffix}_pct"] = worst_period
         figures[f"hop_amplitude{suffix}_pct"] = worst_amplitude
-    start, end = FIRST_DWELL - 6e-9, FIRST_DWELL
+    start, end = FIRST_DWELL - 4e-9, FIRST_DWELL
     inside = (time >= start) & (time <= end)
     figures["power_mw"] = 1000 * vdd * waves.numpy.trapezoid(data["supply"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
     return figures

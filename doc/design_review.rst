@@ -73,7 +73,7 @@ First review
      - medium
      - Wire loads of the cells that will be drawn sit in hopgen's netlist on their ports, and the cells'
        schematics hold kit devices only.
-     - LVS of each drawn cell, which waits for the layouts.
+     - LVS of the drawn core in its own configuration.
    * - 9
      - Band 1's target sits just past code 0, 0.1% above f(0). Its count reads 415 or 416 by phase alone, so a
        plain out-of-range test raises cal_fault on some runs.
@@ -108,7 +108,7 @@ Second review
      - One drawn core cell holds the three switches, the combiner, the follower and their routing, and is
        checked and extracted whole. Until it is drawn, hopgen's netlist carries estimated loads and 0.5 fF
        of coupling between neighbouring branch outputs.
-     - Rows isolation and isolation_mismatch on the extracted core, which waits for the layout.
+     - Rows isolation and isolation_mismatch on the extracted core, and the core's own row isolation.
    * - 12
      - No run drives the prescaler from the follower or turns it on with pre_en, so an inverted pre_en would
        pass every row while the FSM waits for ever on the chip.
@@ -124,3 +124,75 @@ Second review
      - recal waits whenever a count is outstanding, open window or not, and discards that count.
      - fsm bench cases with recal on each reference cycle between window close and result, which wait for
        the logic.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a designer reads it, netlists, benches, the operating-point table and the
+waveforms of a clean-clone run at every corner, with a few short runs of corrected copies. Findings 14 to
+21 are its result, with what the design took from each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The prescaler bench drove 0.15 V a side, 600 mV pp differential, while the row asks for 300 mV pp.
+       At 0.075 V a side the first cut divided 3.0 GHz by 12.8 at tt and 14.3 at ss_hot and gave no output
+       at ff_cold, yet the row was reported met.
+     - high
+     - The bench drives 0.075 V a side. A three-stage limiting CML input stage sits between the coupling
+       caps and the first divider.
+     - Row prescaler at six frequencies and every corner, and the crossed corners (``make crossed``).
+   * - 15
+     - The tanks swing about vdd, and an off bank switch held its drain at vdd with its gate at 0 V, so
+       drain to gate reached 2.51 V at ff_cold and 2.25 V at tt, above the 1.95 V for which the kit's
+       1.8 V devices are specified (SkyWater PDK documentation, device details, 1.8 V NMOS FET).
+     - high
+     - Off bank switches sit near half of vdd, their gates are driven from a rail below vdd, the
+       cross-coupled pair sits in an isolated p-well on its tail, and the switch devices M1, M3 and M2 in
+       one at vbs.
+     - The stress bench and the rows stress and stress_supply of the generator's configuration, at every
+       corner, and the crossed corners.
+   * - 16
+     - The least swing, 326 mV pp at ff_cold on the schematic, left 26 mV for extraction, and at ss,
+       1.62 V, -40 C with low resistors the tails kept ss_cold's current on ff_cold's loads.
+     - medium
+     - The buffer's tail current is set by a voltage across a string of the load's own resistor unit, so
+       their product holds over the resistor corners. It is open loop, with one operating point.
+     - Row swing on the extracted core (top bench), the core bench's swing, and the crossed corners.
+   * - 17
+     - With one device a finger, the extracted core would slow a top run three to four times and pass the
+       30-minute limit of one run.
+     - high
+     - The core is simulated from a project extraction with each transistor's fingers merged and every
+       capacitor kept, and the trim search starts at the reset code.
+     - The CI time, given in the README.
+   * - 18
+     - The first divider's tails kept 0.04 V of headroom at ss_hot and would leave saturation at ss, 1.62 V,
+       85 C with low resistors.
+     - medium
+     - Tails at half the current density on a larger clock common-mode drop.
+     - The prescaler bench's ``tail_headroom_v``, the operating-point table and the crossed corners.
+   * - 19
+     - One load of the second divider was 2% longer so that a noiseless simulation left its balance
+       point, an offset that a drawn divider would carry.
+     - low
+     - Symmetric dividers, with a few millivolts of initial condition on their latches in the benches.
+     - Row prescaler.
+   * - 20
+     - The benches fed ibias from an ideal source, with no output resistance or headroom.
+     - low
+     - A pfet mirror of kit devices feeds it in every bench.
+     - Every bench.
+   * - 21
+     - The gate time constant read 2.7 ns at a combination of corners that no row named, because RF
+       ripple on an M1 gate just after its rising edge was taken as the falling edge.
+     - medium
+     - Each gate edge is looked for only after its own select edge.
+     - Row gate_rc.

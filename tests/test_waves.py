@@ -103,7 +103,7 @@ def test_hop_period_error_catches_a_slow_frequency_settle():
 
 # tones and isolation
 
-def isolation_data(levels, stop=70e-9):
+def isolation_data(levels, stop=49e-9):
     """A bench record with each band selected in turn, and the others leaking at the levels given (dBc)."""
     time = uneven_time(stop, step=4e-12)
     hertz = {1: 3.43e9, 2: 3.97e9, 3: 4.48e9}
@@ -111,7 +111,8 @@ def isolation_data(levels, stop=70e-9):
     for band in (1, 2, 3):
         data[f"tank{band}"] = sine(time, hertz[band], 0.5, band)
     lo = numpy.zeros_like(time)
-    for selected, start, stop_at in [(1, 0, 28e-9), (2, 28e-9, 48e-9), (3, 48e-9, stop)]:
+    # the iso bench's selects switch at 17 and 33 ns
+    for selected, start, stop_at in [(1, 0, 17e-9), (2, 17e-9, 33e-9), (3, 33e-9, stop)]:
         inside = (time >= start) & (time < stop_at)
         for band in (1, 2, 3):
             amplitude = 0.2 if band == selected else 0.2 * 10 ** (levels[(selected, band)] / 20)
