@@ -3,10 +3,11 @@
 .subckt hopswitch vdd vss tank_p tank_n out_p out_n sel cal_sel cal_busy vbs
 
 * taps
-* 75 fF a side against about 150 fF at the switch node passes a third of the tank
-* swing, and keeps the amplitude change between selected and deselected near 2% at tt
-xtap_p tank_p sw_p sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
-xtap_n tank_n sw_n sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94
+* 90 fF a side against about 150 fF at the switch node passes over a third of the tank
+* swing. The low-cap corners shrink the tap but not the node's junctions, so the tap is
+* sized there, at the cost of about half a point of amplitude change.
+xtap_p tank_p sw_p sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52
+xtap_n tank_n sw_n sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52
 
 * series pair
 * M1, M3 and M2 sit in an isolated p-well at vbs, the level of their channels. An on

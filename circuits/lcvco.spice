@@ -11,9 +11,10 @@ xpair_p tank_p tank_n tail tail sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96
 xpair_n tank_n tank_p tail tail sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
 * tail
-* 108 um, not the 120 um of the nominal density, because the tail drain sits near
-* 0.9 V, well above the reference diode. This gives 3.0 mA at tt.
-xtail tail nb_vco vss vss sky130_fd_pr__nfet_01v8 w=108 l=0.5 nf=12 ad=15.66 as=18.27 pd=111.48 ps=130.06
+* 144 um for 4.0 mA at tt. The tank swing is current-limited at 1.62 V and 85 C, and the
+* buffer's swing there follows it. The tail drain sits near 0.9 V, well above the
+* reference diode, so the mirror gives a little more than its ratio.
+xtail tail nb_vco vss vss sky130_fd_pr__nfet_01v8 w=144 l=0.5 nf=16 ad=20.88 as=23.49 pd=148.64 ps=167.22
 
 * fixed cap
 * 515 fF differential. With the pair, the bank in its off state, the switch tap and

@@ -238,8 +238,9 @@ proc draw_hopswitch {} {
 
     # taps, mirror images, bottom plates toward the axis
     set y_cap [expr {[dict get $m1p rt] + 2.5}]
-    set tap_p [place tap_p sky130_fd_pr__cap_mim_m3_1 -9.0 $y_cap w 5.94 l 5.94]
-    set tap_n [place tap_n sky130_fd_pr__cap_mim_m3_1 1.2 $y_cap w 5.94 l 5.94]
+    set tap 6.52
+    set tap_p [place tap_p sky130_fd_pr__cap_mim_m3_1 [expr {-1.22 - $tap - 1.86}] $y_cap w $tap l $tap]
+    set tap_n [place tap_n sky130_fd_pr__cap_mim_m3_1 1.22 $y_cap w $tap l $tap]
     select cell tap_n
     sideways
     select clear
@@ -267,7 +268,8 @@ proc draw_hopswitch {} {
     set switch_ports [dict create]
     foreach {cap net} [list $tap_p tank_p $tap_n tank_n] {
         set x [expr {([lindex $cap 0] + [lindex $cap 2]) / 2.0}]
-        if {$net eq "tank_p"} { set x [expr {[lindex $cap 0] + 3.17}] } else { set x [expr {[lindex $cap 2] - 3.17}] }
+        set inset [expr {0.395 + $tap / 2.0}]
+        if {$net eq "tank_p"} { set x [expr {[lindex $cap 0] + $inset}] } else { set x [expr {[lindex $cap 2] - $inset}] }
         rect metal4 [expr {$x - 1.0}] [expr {$cap_top - 1.0}] [expr {$x + 1.0}] $feed_top
         port_label $net metal4 [expr {$x - 1.0}] [expr {$feed_top - 0.5}] [expr {$x + 1.0}] $feed_top
         dict set switch_ports $net [list [expr {$x - 1.0}] [expr {$feed_top - 0.5}] [expr {$x + 1.0}] $feed_top]
@@ -499,7 +501,8 @@ proc draw_buffer {pitch} {
     set cap_width [expr {$cap + 1.86}]
     set cap_bottom [expr {$cap_top - $cap_height}]
     set e_top [expr {$cap_bottom - 1.6}]
-    set e_nets {vbc gate1_p gate1_n gate2_p gate2_n gate3_p gate3_n vdd out_p vss out_n}
+    # out_p and out_n, the combiner's high-impedance outputs, get empty tracks either side
+    set e_nets {vbc gate1_p gate1_n gate2_p gate2_n gate3_p gate3_n vdd spacing1 out_p spacing2 vss spacing3 out_n spacing4}
     channel E $e_top $track $e_nets
     set row1_top [expr {$e_top - [llength $e_nets] * $track - 0.4}]
     set f_top [expr {$row1_top - 14.3 - 0.8}]
@@ -620,6 +623,7 @@ proc draw_buffer {pitch} {
     set x_right [expr {$x + 1.0}]
     riser vss [expr {$x_left + 0.8}] G F
     riser vss [expr {$x_left + 1.4}] F E
+    pin E vss [expr {$x_right - 0.2}] $tracks(E,vss) 0
     foreach {chan net} {E vbc F nb_buf E vdd G vss} {
         set ty $tracks($chan,$net)
         dict set buffer_ports $net [list $x_left $ty]
