@@ -15,23 +15,23 @@ xmix vdd 0 lo_p lo_n mixer_quad
 
 * tank amplitudes
 * Amplitude a side, a quarter of the differential peak to peak of the selected tank
-* that the osc bench prints (tank1_vpp to tank3_vpp, schematic, code 13). Each supply
+* that the osc bench prints (tank1_vpp to tank3_vpp, code 13, with the 4 mA tails). Each supply
 * and temperature takes the least of the corners run there (ss_cold and ss_cold_lowrc
 * at 1.62 V, -40 C; ss_hot, ss_hot_lowrc and ff_hot_highrc at 1.62 V, 85 C; ff_cold
 * and ff_cold_highrc at 1.98 V, -40 C).
 *
 *   supply, temperature   least at          tank pp differential (V)   amplitude a side (V)
-*   1.62 V, -40 C         ss_cold           1.799  1.528  1.324        0.450  0.382  0.331
-*   1.62 V, 85 C          ff_hot_highrc     1.655  1.403  1.203        0.414  0.351  0.301
-*   1.80 V, 27 C          tt                2.092  1.799  1.563        0.523  0.450  0.391
-*   1.98 V, -40 C         ff_cold_highrc    1.983  1.696  1.479        0.496  0.424  0.370
-.func amp1(t) {vdd < 1.7 ? (t < 0 ? 0.450 : 0.414) : (vdd < 1.9 ? 0.523 : 0.496)}
-.func amp2(t) {vdd < 1.7 ? (t < 0 ? 0.382 : 0.351) : (vdd < 1.9 ? 0.450 : 0.424)}
-.func amp3(t) {vdd < 1.7 ? (t < 0 ? 0.331 : 0.301) : (vdd < 1.9 ? 0.391 : 0.370)}
+*   1.62 V, -40 C         ss_cold           2.374  2.059  1.802        0.594  0.515  0.450
+*   1.62 V, 85 C          ff_hot_highrc     2.175  1.877  1.632        0.544  0.469  0.408
+*   1.80 V, 27 C          tt                2.671  2.336  2.074        0.668  0.584  0.519
+*   1.98 V, -40 C         ff_cold_highrc    2.578  2.244  1.988        0.645  0.561  0.497
+.func amp1(t) {vdd < 1.7 ? (t < 0 ? 0.594 : 0.544) : (vdd < 1.9 ? 0.668 : 0.645)}
+.func amp2(t) {vdd < 1.7 ? (t < 0 ? 0.515 : 0.469) : (vdd < 1.9 ? 0.584 : 0.561)}
+.func amp3(t) {vdd < 1.7 ? (t < 0 ? 0.450 : 0.408) : (vdd < 1.9 ? 0.519 : 0.497)}
 
 * tanks
 * Each side is a sine about vdd, antiphase on the two sides, behind half the tank's
-* resistance at resonance (Q w L = 582, 505 and 445 ohm differential at Q = 10). The
+* resistance at resonance (Q w L = 569, 497 and 440 ohm differential at Q = 10). The
 * sources are behavioural only to read the temperature.
 bt1p tank1_p 0 v = {vdd} + amp1(temper) * sin(2 * pi * 3.432e9 * time)
 bt1n tank1_n 0 v = {vdd} - amp1(temper) * sin(2 * pi * 3.432e9 * time)
@@ -39,12 +39,12 @@ bt2p tank2_p 0 v = {vdd} + amp2(temper) * sin(2 * pi * 3.96e9 * time)
 bt2n tank2_n 0 v = {vdd} - amp2(temper) * sin(2 * pi * 3.96e9 * time)
 bt3p tank3_p 0 v = {vdd} + amp3(temper) * sin(2 * pi * 4.488e9 * time)
 bt3n tank3_n 0 v = {vdd} - amp3(temper) * sin(2 * pi * 4.488e9 * time)
-rt1p tank1_p feed1_p 291
-rt1n tank1_n feed1_n 291
-rt2p tank2_p feed2_p 252
-rt2n tank2_n feed2_n 252
-rt3p tank3_p feed3_p 222
-rt3n tank3_n feed3_n 222
+rt1p tank1_p feed1_p 285
+rt1n tank1_n feed1_n 285
+rt2p tank2_p feed2_p 248
+rt2n tank2_n feed2_n 248
+rt3p tank3_p feed3_p 220
+rt3n tank3_n feed3_n 220
 
 * wire loads on the core's ports, 60 um of feed and 150 um of lo
 cf1p feed1_p 0 6f

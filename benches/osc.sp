@@ -14,9 +14,9 @@ xref vdd ibias reference_current
 xbias vdd 0 ibias nb_vco nb_buf nb_pre vbs vbc bias
 
 * oscillators
-xcoil1 tank1_p tank1_n vdd_osc1 coil l=2.7n f0=3.432g q=10
-xcoil2 tank2_p tank2_n vdd_osc2 coil l=2.03n f0=3.96g q=10
-xcoil3 tank3_p tank3_n vdd_osc3 coil l=1.577n f0=4.488g q=10
+xcoil1 tank1_p tank1_n vdd_osc1 coil l=2.64n f0=3.432g q=10
+xcoil2 tank2_p tank2_n vdd_osc2 coil l=1.996n f0=3.96g q=10
+xcoil3 tank3_p tank3_n vdd_osc3 coil l=1.56n f0=4.488g q=10
 xvco1 vdd 0 tank1_p tank1_n nb_vco code1_0 code1_1 code1_2 code1_3 code1_4 lcvco
 xvco2 vdd 0 tank2_p tank2_n nb_vco code2_0 code2_1 code2_2 code2_3 code2_4 lcvco
 xvco3 vdd 0 tank3_p tank3_n nb_vco code3_0 code3_1 code3_2 code3_3 code3_4 lcvco

@@ -112,6 +112,54 @@ Off current read too high
    charging through their 10 kohm resistors. It is now taken from a separate short run that starts
    disabled (0.1 to 0.5 uA), and the clock common mode is grounded while disabled.
 
+Buffer swing
+------------
+
+Band 3 swing far below 400 mV pp at 1.62 V
+   On the core bench the first cut gave 278 mV pp at ss_hot. The pairs did not switch fully on the weak
+   drive, and the combiner's gain was only about 1.0 at 4.5 GHz, because three 40 um pairs' output
+   conductance and drains sat on 110 ohm loads. The pairs are now 20 um at 1.65 mA into 220 ohm, with a
+   tail current that tracks the load resistor, which raised the swing by 25 to 40% and halved the
+   buffer's current.
+
+Follower gain lost to a wide sink
+   An nb_buf reference at 3.1 uA/um, meant to lower the sinks' vdsat, doubled the sink width. Its drain
+   then put about 250 fF on lo and cut the follower's gain to 0.68 to 0.76. The reference is back at
+   6.25 uA/um, with 1.5 mA sinks.
+
+A wide follower loads the combiner
+   A 160 um follower at 2.5 mA took 9% off the combiner output at ss_hot and gave nothing back at lo. The
+   follower is 80 um.
+
+Cascode dropped
+   A shared cascode on the pair drains added 12% of small-signal gain, but the transient swing at ss_hot
+   stayed at 314 mV pp, and the tails' headroom fell to 0.05 V. It was taken out.
+
+More tail current times load at 1.62 V
+   Raising the product from 0.31 to 0.37 V at ss_hot gave 3% more swing and left the sinks 0.05 V at the
+   trough of lo. It is held at about 0.2 of vdd.
+
+Converter held in saturation
+   With an lvt pfet mirror the tracking current rose 10% at ss_cold, where the follower's gate-source
+   voltage is highest, and the sinks kept only 0.05 V at the trough. The plain mirror, whose current falls
+   there, is kept.
+
+Swing lost to the drawn core
+   The extracted core gave 327 mV pp on band 3 at tt on the core bench, against 437 mV pp for its
+   schematic. Runs with single parasitics removed put the loss at the combiner output (42 mV), the
+   combiner gates (28 mV), the switch outputs (22 mV) and the tap nodes (9 mV). Separating each pair's
+   p and n leads and giving the combiner's output tracks empty neighbours won back 14 mV.
+
+Swing below 300 mV pp at ss, 1.62 V, 85 C with low resistors
+   The whole generator on the extracted core gave 240 mV pp there (top bench), because the tank swing is
+   current-limited at 1.62 V and 85 C, and the low-cap corner shrinks the 75 fF taps but not the switch
+   node's junctions. The oscillator tails are now 4 mA and the taps 90 fF.
+
+Carriers off centre at code 13 after the retune
+   The larger taps and tank swing pulled code 13 down by 1.1%, 0.85% and 0.53% in bands 1 to 3 at tt. The
+   shift differs by band, so the coils were retuned, not the fixed cap: 2.64, 1.996 and 1.56 nH put all
+   three within 0.02% of their carriers at code 13.
+
 Device voltages
 ---------------
 
