@@ -90,19 +90,19 @@ save v(vdd) v(tank1_p) v(tank1_n) v(tank2_p) v(tank2_n) v(tank3_p) v(tank3_n)
 * where every bank switch is also on and adds its own loss. Band 3 has the
 * smallest coil and the lowest Rp of the three (about 370 ohm differential).
 * The deselected state adds the shunt loss through the tap.
-tran 2p 20n 0 2p
+tran 2p 12n 0 2p
 let tank1 = v(tank1_p) - v(tank1_n)
 let tank2 = v(tank2_p) - v(tank2_n)
 let tank3 = v(tank3_p) - v(tank3_n)
 let mag1 = abs(tank1)
 let mag2 = abs(tank2)
 let mag3 = abs(tank3)
-meas tran early1 pp tank1 from=16n to=18n
-meas tran early2 pp tank2 from=16n to=18n
-meas tran early3 pp tank3 from=16n to=18n
-meas tran settled1 pp tank1 from=18n to=20n
-meas tran settled2 pp tank2 from=18n to=20n
-meas tran settled3 pp tank3 from=18n to=20n
+meas tran early1 pp tank1 from=8n to=10n
+meas tran early2 pp tank2 from=8n to=10n
+meas tran early3 pp tank3 from=8n to=10n
+meas tran settled1 pp tank1 from=10n to=12n
+meas tran settled2 pp tank2 from=10n to=12n
+meas tran settled3 pp tank3 from=10n to=12n
 let level1 = 0.45 * settled1
 let level2 = 0.45 * settled2
 let level3 = 0.45 * settled3
@@ -112,12 +112,13 @@ meas tran start3 when mag3=$&level3 rise=1
 let startup_ns = 1e9 * max(start1, max(start2, start3))
 
 * A tank that still grows in the last 4 ns gives no start-up figure, so the row
-* fails instead of taking 90% of an amplitude that is not final.
+* fails instead of taking 90% of an amplitude that is not final. The 4 mA tails start
+* every tank within about 8 ns, so 12 ns is enough.
 let drift = max(abs(settled1 - early1) / settled1, max(abs(settled2 - early2) / settled2, abs(settled3 - early3) / settled3))
 if drift < 0.02
   print startup_ns
 else
-  echo "start-up not settled by 20 ns"
+  echo "start-up not settled by 12 ns"
 end
 
 * hop sequence at code 13

@@ -30,7 +30,7 @@ SETTLED_FROM = 4.5e-9
 # The calibration FSM waits four reference cycles after raising pre_en before it counts.
 REFERENCE = 66e6
 PRESCALER_WAIT = 4 / REFERENCE
-DIVIDED_CYCLES = 1
+DIVIDED_CYCLES = 2
 PRESCALE = 32
 
 
