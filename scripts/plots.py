@@ -1,6 +1,6 @@
 """Draws doc/hop.png and doc/spectrum.png from the waveforms of the top and iso benches at tt.
 
-Run `make plots`, which first runs both benches at tt on the schematic.
+Run `make plots`, which first runs both benches at tt, with the core from its extraction.
 """
 
 import os
@@ -36,7 +36,7 @@ def hop(folder):
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time from the select edge (ns)")
     axes[1].legend(loc="right", fontsize=8)
-    axes[0].set_title("Hop from band 3 to band 1, tt, schematic", fontsize=10)
+    axes[0].set_title("Hop from band 3 to band 1, tt, extracted core", fontsize=10)
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc/hop.png"), dpi=80)
 
@@ -53,7 +53,7 @@ def spectrum(folder):
                      linewidth=0.8)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("lo amplitude (dBV)")
-    axes.set_title(f"Output spectrum, band {selected} selected at code 13, tt, schematic", fontsize=10)
+    axes.set_title(f"Output spectrum, band {selected} selected at code 13, tt, extracted core", fontsize=10)
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc/spectrum.png"), dpi=80)
 
