@@ -31,11 +31,11 @@ signoff:
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # the whole generator at the typical corner
-top:
+top: extract
 	signoff sim signoff/hopgen.toml top --corner tt
 
 # each block's shortest bench at the crossed corners, into doc/crossed_corners.rst
-crossed:
+crossed: extract
 	$(PYTHON) scripts/crossed.py
 
 # operating point of every current source at every corner
@@ -43,7 +43,7 @@ op:
 	$(PYTHON) scripts/op_table.py
 
 # doc/hop.png and doc/spectrum.png from the top and iso benches at tt, doc/hopcore.png from the layout
-plots:
+plots: extract
 	signoff sim signoff/hopgen.toml top --corner tt --out build/plots/top
 	signoff sim signoff/hopgen.toml iso --corner tt --samples 0 --out build/plots/iso
 	$(PYTHON) scripts/plots.py build/plots/top/spec/top/tt build/plots/iso/spec/iso/tt

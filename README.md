@@ -23,72 +23,74 @@ coil3 ── lcvco3 ──► hopswitch3 ──┘                     │
 
 ## Results
 
-Every figure below comes from one run of `make test` (`signoff run signoff/hopgen.toml`, verdict SIGNOFF OPEN)
-on a clean clone at commit 658837b, with every block as schematic transistors and estimated wire loads.
-No block is drawn yet, so the rows that the specification holds on the extracted core are met on the
-schematic only. The worst corner is named.
+RESULTS_TABLE
 
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| Carrier error after the trim search, whole circuit | at most 1.0% | 0.34% | ff_cold | schematic |
-| Carrier error at tt alone | at most 1.0% | 0.07% | tt | schematic |
-| Hop amplitude error 2 ns after the select edge | at most 10% | 0.58% | ff_cold | schematic |
-| Hop period error 2 ns after the select edge | at most 2% | 0.18% | ss_hot | schematic |
-| Hop amplitude error at 1 ns (stretch) | at most 10% | 2.4% | ss_hot | schematic |
-| Hop period error at 1 ns (stretch) | at most 2% | 1.26% | ss_hot | schematic |
-| Least output swing | at least 300 mV pp | 326 mV pp | ff_cold | schematic |
-| Unselected carrier at the output | at most -25 dBc | -49.3 dBc | ff_cold | schematic |
-| The same, 8 mismatch samples | at most -25 dBc | -52.0 dBc | tt | schematic |
-| Oscillator amplitude change, selected against deselected | at most 5% | 3.5% | ff_cold | schematic |
-| The same, 8 mismatch samples | at most 5% | 2.2% | tt | schematic |
-| Oscillator start-up, code 31, 1 mV imbalance | at most 30 ns | 5.4 ns | ss_hot | schematic |
-| Switch gate time constant | at most 300 ps | 84 ps | ss_hot | schematic |
-| Prescaler ratio, 3.0 to 4.94 GHz at 300 mV pp | 31.9 to 32.1 | 32 at all 24 points | every corner | schematic |
-| Power with the prescaler off | at most 60 mW | 42.5 mW | tt | schematic |
+## The drawn core
 
-The calibration rows (model), the logic rows and the flow rows have no bench yet and stand on the pending
-list, with the layouts, three of the four planted faults and the datasheet. The one planted fault so far,
-an input shunt M3 drawn at a tenth of its width, is caught by that run (a `signoff sim` of the osc bench
-at tt on a patched copy read 10.9% of amplitude change).
+The three switches, the combiner and the follower are drawn as one cell, hopcore, by one Magic script
+(`layout/hopcore.tcl`) from the kit's device generators, and checked and extracted whole, so the coupling
+between branch leads and from the tank feeds reaches every run that uses it. Each switch cell stands over
+its own combiner column: tap capacitors on top, the M1 pair mirrored about the branch axis with M3 on it,
+the output shunt M2 and the bias and gate resistors below, then the select logic. The combiner's coupling
+capacitors sit right under the switch outputs, the loads and the follower at the right, and lo leaves
+on the right edge as a pair. The tap feeds have vss shields on metal 4 between them and between
+branches. M1, M3 and M2 sit in an isolated p-well at vbs and the followers in their own at lo, each in
+deep n-well with an n-well ring tied to vdd.
 
-The trim search of the same run found codes 13 at tt, 4 to 5 at the ss corners and 23 to 24 at ff_cold.
-At about 0.6% a code, the reset code is then roughly 5% low at the ss corners and 6 to 7% high at ff_cold,
-inside the bank's span of +9% to -9.7% at tt (these spreads are estimated from the codes, not measured). The operating point of every current source at every corner is in `doc/operating_point.rst`. One plan
-figure is missed there: M1's overdrive at the peak of its channel is 0.23 V at ss_cold against the 0.3 V
-that the plan aimed for, with no row affected.
+![The drawn core](doc/hopcore.png)
 
-![Hop from band 3 to band 1](doc/hop.png)
+`make layout` writes `build/layout/hopcore.gds`, and `make extract` matches it to the schematic
+(`circuits/hopcore.spice`) with `signoff extract` and merges each transistor's fingers into one device,
+keeping every capacitor (`scripts/merge_fingers.py`). The generator's benches simulate that merged
+netlist, so the estimated wire loads stay only on the core's outer ports: the tank feeds and lo. Two
+items of the plan's matching are not drawn: the combiner pairs are two mirrored devices, not interdigitated
+with dummies, and the MIM capacitors are single plates, not unit cells.
 
-![Output spectrum with band 1 selected](doc/spectrum.png)
+The prescaler and the oscillators stay schematic, with estimated wire loads.
 
-The two plots are drawn by `scripts/plots.py` (`make plots`) from the top and iso benches at tt, schematic.
+## Crossed corners
+
+`make crossed` runs each block's shortest bench at nine crossings that no locked corner holds (ss and ff
+at the other supply and temperature end, each process with the opposite resistor and cap corner, and sf
+and fs at both ends) and writes `doc/crossed_corners.rst`, failures too. Three cases failed there and were
+mended, and each is now a row of `signoff/crossed.toml`, which CI runs: the prescaler (two limiter stages
+and a DC-coupled converter did not divide at the low-resistor crossings), its first divider's tail
+headroom, and the device voltages at the 1.98 V crossings. A fourth, the swing at ss, 1.62 V, 85 C with low
+resistors (240 mV pp on the whole generator), was mended with 4 mA oscillator tails and 90 fF taps. Its
+bench is the whole generator, which is too long for CI at a crossing, so it is recorded in
+`doc/crossed_corners.rst` and not held by a row.
 
 ## Running it
 
-The project needs the sky130A PDK under `$PDK_ROOT`, ngspice 45, Python 3 and `signoff`, the project's
-sign-off command, which is installed on the design machines. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list
-(`signoff/pending`).
+The project needs the sky130A PDK under `$PDK_ROOT`, ngspice 45, Magic, Netgen, Python 3 and `signoff`,
+the project's sign-off command, which is installed on the design machines. Its last line is the verdict,
+and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
+list (`signoff/pending`).
 
-The whole generator at the typical corner (trim search, hop sequence, prescaler check), about 15 CPU
-minutes:
-
-    make setup top
-
-The tests, which CI runs: the measurement tests, then `signoff run` on every configuration in `signoff/`,
-then the pending list.
+The tests, which CI runs: the measurement tests, the layout and its extraction, then `signoff run` on
+every configuration in `signoff/` (the generator, the drawn core and the crossed corners), then the
+pending list.
 
     make setup test
 
-`make op` writes the operating-point table (`doc/operating_point.rst`) at every corner.
+CI_TIME
+
+| Target | What it does |
+|---|---|
+| `make top` | the whole generator at the typical corner (trim search, hop sequence, prescaler check) |
+| `make layout`, `make extract` | the drawn core into `build/layout`, and its merged extraction into `build/extracted` |
+| `make crossed` | each block's shortest bench at the crossed corners, into `doc/crossed_corners.rst` |
+| `make op` | the operating point of every current source at every corner, into `doc/operating_point.rst` |
+| `make plots` | `doc/hop.png`, `doc/spectrum.png` and `doc/hopcore.png` |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| circuits | one block a file, hand-written SPICE; `hopgen.spice` wires the core |
+| circuits | one block a file, hand-written SPICE; `hopcore.spice` is the drawn core, `hopgen.spice` wires the generator |
+| layout | the Magic script that draws the core |
 | benches | ngspice decks and the Python measurements that the benches run |
-| signoff | the signoff configuration, the locked limits and the pending list |
-| tests | tests of the measurements, with their inputs in `tests/cases` |
-| scripts | generators of committed tables |
-| doc | design review, failures, operating point |
+| signoff | the signoff configurations, the locked limits and the pending list |
+| tests | tests of the measurements and scripts, with their inputs in `tests/cases` and the planted faults in `tests/faults` |
+| scripts | finger merging, and the generators of committed tables and pictures |
+| doc | design review, failures, operating point, crossed corners, pictures |
