@@ -4,6 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spur  # noqa: E402
 import waves  # noqa: E402
 
 # The feeds are ideal sines, so each unselected carrier is read at its drive frequency.
@@ -19,15 +20,8 @@ def swings(data, dwells=DWELLS):
 
 
 def spurs(data, dwells=DWELLS):
-    """Every unselected carrier as (selected band, spur band, dBc)."""
-    found = []
-    for selected, start, stop in dwells:
-        carrier = waves.tone(data["time"], data["lo"], CARRIERS[selected], start, stop)
-        for band in CARRIERS:
-            if band != selected:
-                spur = waves.tone(data["time"], data["lo"], CARRIERS[band], start, stop)
-                found.append((selected, band, waves.dbc(spur, carrier)))
-    return found
+    """Every unselected carrier as (selected band, spur band, dBc), read at the drive frequencies."""
+    return spur.spurs(data, dwells, CARRIERS)
 
 
 def least_swing(found):

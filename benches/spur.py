@@ -11,15 +11,16 @@ DWELLS = [(1, 4e-9, 17e-9), (2, 20e-9, 33e-9), (3, 36e-9, 49e-9)]
 BANDS = (1, 2, 3)
 
 
-def spurs(data, dwells=DWELLS):
+def spurs(data, dwells=DWELLS, carriers=None):
     """Every unselected carrier as (dwell band, spur band, dBc).
 
     Each oscillator is read at its frequency as measured at its own tank in that dwell, because a
-    deselected tank runs a little off its selected frequency.
+    deselected tank runs a little off its selected frequency, or at carriers ({band: Hz}) where the
+    record has no tanks.
     """
     found = []
     for selected, start, stop in dwells:
-        hertz = {band: waves.frequency(data["time"], data[f"tank{band}"], start, stop) for band in BANDS}
+        hertz = carriers or {band: waves.frequency(data["time"], data[f"tank{band}"], start, stop) for band in BANDS}
         carrier = waves.tone(data["time"], data["lo"], hertz[selected], start, stop)
         for band in BANDS:
             if band != selected:

@@ -477,6 +477,23 @@ proc ring_box {dev} {
     return [list [dict get $dev rl] [dict get $dev rb] [dict get $dev rr] [dict get $dev rt]]
 }
 
+# A current sink of L 0.5 with its drain and gate up to channel F and its source down to G; the
+# drain and source pins take the columns given
+proc sink {use w nf x y drain_net drain_col source_col} {
+    set d [mos $use sky130_fd_pr__nfet_01v8 $w 0.5 $nf $x $y]
+    set high [expr {[dict get $d cy] + $w / 2.0 - 0.3}]
+    set low [expr {[dict get $d cy] - $w / 2.0 + 0.3}]
+    sd_bar $d 1 $high
+    sd_bar $d 0 $low
+    set cols [dict get $d cols]
+    pin F $drain_net [lindex $cols $drain_col] $high
+    pin G vss [lindex $cols $source_col] $low
+    set bx [gate_loop $d left]
+    dpin F nb_buf $bx [lindex [dict get $d padt] 1]
+    edge_pin G vss $d bottom [expr {[dict get $d rl] + 0.4}]
+    return $d
+}
+
 # Combiner and follower in one cell, each branch under its switch
 # branch axes at 0, pitch and 2 pitch, as the switch cells abut
 proc draw_buffer {pitch} {
@@ -564,16 +581,7 @@ proc draw_buffer {pitch} {
 
         # tail under the pair
         set tail_width [expr {$tail_nf * 0.79 + 1.31}]
-        set t [mos tail$b sky130_fd_pr__nfet_01v8 $tail_w 0.5 $tail_nf [expr {$axis - $tail_width / 2.0}] $row2_bottom]
-        set cy [dict get $t cy]
-        sd_bar $t 1 [expr {$cy + $tail_w / 2.0 - 0.3}]
-        sd_bar $t 0 [expr {$cy - $tail_w / 2.0 + 0.3}]
-        set cols [dict get $t cols]
-        pin F tail$b [lindex $cols 11] [expr {$cy + $tail_w / 2.0 - 0.3}]
-        pin G vss [lindex $cols 10] [expr {$cy - $tail_w / 2.0 + 0.3}]
-        set bx [gate_loop $t left]
-        dpin F nb_buf $bx [lindex [dict get $t padt] 1]
-        edge_pin G vss $t bottom [expr {[dict get $t rl] + 0.4}]
+        sink tail$b $tail_w $tail_nf [expr {$axis - $tail_width / 2.0}] $row2_bottom tail$b 11 10
     }
 
     # loads and follower beyond the third branch, lo leaving on the right edge
@@ -602,17 +610,7 @@ proc draw_buffer {pitch} {
         dpin E out_$side $bx [lindex [dict get $m padt] 1]
         edge_pin F lo_$side $m bottom [expr {[dict get $m rr] - 0.3}]
         body_well {*}[ring_box $m] top E vdd [expr {[dict get $m rr] + 0.5}]
-        set sink_width [expr {$sink_nf * 0.79 + 1.31}]
-        set k [mos sink_$side sky130_fd_pr__nfet_01v8 $sink_w 0.5 $sink_nf $x $row2_bottom]
-        set cy [dict get $k cy]
-        sd_bar $k 1 [expr {$cy + $sink_w / 2.0 - 0.3}]
-        sd_bar $k 0 [expr {$cy - $sink_w / 2.0 + 0.3}]
-        set cols [dict get $k cols]
-        pin F lo_$side [lindex $cols 7] [expr {$cy + $sink_w / 2.0 - 0.3}]
-        pin G vss [lindex $cols 6] [expr {$cy - $sink_w / 2.0 + 0.3}]
-        set bx [gate_loop $k left]
-        dpin F nb_buf $bx [lindex [dict get $k padt] 1]
-        edge_pin G vss $k bottom [expr {[dict get $k rl] + 0.4}]
+        set k [sink sink_$side $sink_w $sink_nf $x $row2_bottom lo_$side 7 6]
         set x [expr {max([dict get $m rr], [dict get $k rr]) + 3.5}]
     }
 
