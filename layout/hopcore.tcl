@@ -477,17 +477,23 @@ proc ring_box {dev} {
     return [list [dict get $dev rl] [dict get $dev rb] [dict get $dev rr] [dict get $dev rt]]
 }
 
-# A current sink of L 0.5 with its drain and gate up to channel F and its source down to G; the
-# drain and source pins take the columns given
-proc sink {use w nf x y drain_net drain_col source_col} {
-    set d [mos $use sky130_fd_pr__nfet_01v8 $w 0.5 $nf $x $y]
+# odd columns joined high and pinned up to one channel, even ones low and pinned down to another
+proc terminals {d up_chan up_net up_col down_chan down_net down_col} {
+    set w [dict get $d w]
     set high [expr {[dict get $d cy] + $w / 2.0 - 0.3}]
     set low [expr {[dict get $d cy] - $w / 2.0 + 0.3}]
     sd_bar $d 1 $high
     sd_bar $d 0 $low
     set cols [dict get $d cols]
-    pin F $drain_net [lindex $cols $drain_col] $high
-    pin G vss [lindex $cols $source_col] $low
+    pin $up_chan $up_net [lindex $cols $up_col] $high
+    pin $down_chan $down_net [lindex $cols $down_col] $low
+}
+
+# A current sink of L 0.5 with its drain and gate up to channel F and its source down to G; the
+# drain and source pins take the columns given
+proc sink {use w nf x y drain_net drain_col source_col} {
+    set d [mos $use sky130_fd_pr__nfet_01v8 $w 0.5 $nf $x $y]
+    terminals $d F $drain_net $drain_col G vss $source_col
     set bx [gate_loop $d left]
     dpin F nb_buf $bx [lindex [dict get $d padt] 1]
     edge_pin G vss $d bottom [expr {[dict get $d rl] + 0.4}]
@@ -566,14 +572,7 @@ proc draw_buffer {pitch} {
         set mp [mos m${b}_p sky130_fd_pr__nfet_01v8_lvt $pair_w 0.15 $pair_nf [expr {$axis - 7.6}] [expr {$row1_top - $pair_height}]]
         set mn [mos m${b}_n sky130_fd_pr__nfet_01v8_lvt $pair_w 0.15 $pair_nf [expr {$axis + 1.5}] [expr {$row1_top - $pair_height}]]
         foreach {m side drain gate_side} [list $mp p out_n left $mn n out_p right] {
-            set cy [dict get $m cy]
-            set high [expr {$cy + $pair_w / 2.0 - 0.3}]
-            set low [expr {$cy - $pair_w / 2.0 + 0.3}]
-            sd_bar $m 1 $high
-            sd_bar $m 0 $low
-            set cols [dict get $m cols]
-            pin E $drain [lindex $cols 1] $high
-            pin F tail$b [lindex $cols [expr {$gate_side eq "left" ? 4 : 6}]] $low
+            terminals $m E $drain 1 F tail$b [expr {$gate_side eq "left" ? 4 : 6}]
             set bx [gate_loop $m $gate_side]
             dpin E gate${b}_$side $bx [lindex [dict get $m padt] 1]
             edge_pin F vss $m bottom [expr {$gate_side eq "left" ? [dict get $m rr] - 0.3 : [dict get $m rl] + 0.3}]
@@ -598,14 +597,7 @@ proc draw_buffer {pitch} {
     set sf_height [expr {$sf_w + 1.74}]
     foreach side {p n} {
         set m [mos sf_$side sky130_fd_pr__nfet_01v8_lvt $sf_w 0.15 $sf_nf $x [expr {$row1_top - $sf_height}]]
-        set cy [dict get $m cy]
-        set high [expr {$cy + $sf_w / 2.0 - 0.3}]
-        set low [expr {$cy - $sf_w / 2.0 + 0.3}]
-        sd_bar $m 1 $high
-        sd_bar $m 0 $low
-        set cols [dict get $m cols]
-        pin E vdd [lindex $cols 1] $high
-        pin F lo_$side [lindex $cols 4] $low
+        terminals $m E vdd 1 F lo_$side 4
         set bx [gate_loop $m left]
         dpin E out_$side $bx [lindex [dict get $m padt] 1]
         edge_pin F lo_$side $m bottom [expr {[dict get $m rr] - 0.3}]
