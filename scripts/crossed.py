@@ -13,6 +13,25 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/crossed.toml"
+# The crossed configuration holds only the benches of its rows, which CI runs. The record also
+# needs these, so it runs from a configuration in build/ that adds them.
+RECORD = "build/crossed/record.toml"
+EXTRA_BENCHES = """include = "signoff/crossed.toml"
+
+[[bench]]
+name = "osc"
+deck = "benches/osc.sp"
+
+[[bench]]
+name = "core"
+deck = "benches/core.sp"
+post = "python3 benches/core.py"
+
+[[bench]]
+name = "top"
+command = "python3 benches/top.py"
+cell = ["lcvco", "hopcore", "hopswitch", "combiner", "follower", "bias", "cml_limiter", "cml_div2", "cml2cmos", "tspc_div2"]
+"""
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
 # bench, extra arguments, each figure with its bounds (the specification's, or the project's own), and
@@ -49,7 +68,7 @@ def read_figures(text):
 
 def run(bench, extra, corner):
     out = os.path.join("build", "crossed", f"{label(bench, extra)}_{corner}")
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", out, *extra],
+    done = subprocess.run(["signoff", "sim", RECORD, bench, "--corner", corner, "--samples", "0", "--out", out, *extra],
                           cwd=ROOT, capture_output=True, text=True)
     logs = []
     for folder, _, files in os.walk(os.path.join(ROOT, out)):
@@ -75,6 +94,9 @@ def bounds(low, high):
 
 
 def main():
+    os.makedirs(os.path.join(ROOT, os.path.dirname(RECORD)), exist_ok=True)
+    with open(os.path.join(ROOT, RECORD), "w") as stream:
+        stream.write(EXTRA_BENCHES)
     names = corners()
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=int(os.environ.get("JOBS", "6"))) as pool:
