@@ -26,9 +26,20 @@ LEVELS = [
 ]
 
 
+# No row reads the op bench, so it runs from a configuration in build/ that adds it to the generator's.
+CONFIG = "build/op/op.toml"
+BENCH = """include = "signoff/hopgen.toml"
+
+[[bench]]
+name = "op"
+deck = "benches/op.sp"
+"""
+
+
 def run(corner):
-    subprocess.run(["signoff", "sim", "signoff/hopgen.toml", "op", "--corner", corner, "--schematic"], cwd=ROOT, check=True)
-    log = os.path.join(ROOT, "build/signoff/hopgen.sim.op/spec/op", corner, "run.log")
+    out = os.path.join("build", "op", corner)
+    subprocess.run(["signoff", "sim", CONFIG, "op", "--corner", corner, "--schematic", "--out", out], cwd=ROOT, check=True)
+    log = os.path.join(ROOT, out, "spec", "op", corner, "run.log")
     values = {}
     with open(log) as stream:
         for line in stream:
@@ -52,6 +63,9 @@ def table(title, rows, found):
 
 
 def main():
+    os.makedirs(os.path.join(ROOT, os.path.dirname(CONFIG)), exist_ok=True)
+    with open(os.path.join(ROOT, CONFIG), "w") as stream:
+        stream.write(BENCH)
     raw = {corner: run(corner) for corner in CORNERS}
     found = {corner: {} for corner in CORNERS}
     for corner, values in raw.items():
