@@ -1,5 +1,6 @@
 core bench: switches, combiner and follower fed by the three carriers, each band selected in turn, into the mixer quad
 .include ../circuits/hopcore.spice
+.include ../circuits/bias.spice
 .include mixer_quad.spice
 .include reference_current.spice
 
