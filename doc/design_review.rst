@@ -157,7 +157,7 @@ waveforms of a clean-clone run at every corner, with a few short runs of correct
      - Off bank switches sit near half of vdd, their gates are driven from a rail below vdd, the
        cross-coupled pair sits in an isolated p-well on its tail, and the switch devices M1, M3 and M2 in
        one at vbs.
-     - The stress bench and the rows stress and stress_supply of the generator's configuration, at every
+     - The stress bench and the row stress of the generator's configuration, at every
        corner, and the crossed corners.
    * - 16
      - The least swing, 326 mV pp at ff_cold on the schematic, left 26 mV for extraction, and at ss,

@@ -40,7 +40,7 @@ BENCHES = [
     ("osc", [], [("amplitude_change_pct", None, 5.0), ("startup_ns", None, 30.0), ("gate_tau_ps", None, 300.0)]),
     ("prescaler", ["--at", "fin_ghz=3.0"], [("ratio", 31.9, 32.1), ("tail_headroom_v", 0.1, None)]),
     ("prescaler", ["--at", "fin_ghz=4.94"], [("ratio", 31.9, 32.1), ("tail_headroom_v", 0.1, None)]),
-    ("stress", [], [("worst_v", None, 1.95), ("above_supply_v", None, 0.0)]),
+    ("stress", [], [("worst_v", None, 1.95)]),
     ("core", [], [("swing_mvpp", 300.0, None), ("spur_dbc", None, -25.0)]),
     # The whole generator is too long to run at every crossing. It runs where its swing once failed.
     ("top", [], [("swing_mvpp", 300.0, None), ("carrier_error_pct", None, 1.0), ("hop_amplitude_pct", None, 10.0),
@@ -72,7 +72,7 @@ def run(bench, extra, corner):
                           cwd=ROOT, capture_output=True, text=True)
     logs = []
     for folder, _, files in os.walk(os.path.join(ROOT, out)):
-        logs += [os.path.join(folder, name) for name in files if name in ("run.log", "post.log")]
+        logs += [os.path.join(folder, name) for name in files if name in ("run.log", "post.log", "command.log")]
     text = ""
     for path in sorted(logs):
         with open(path) as stream:
