@@ -17,7 +17,9 @@ cdiv div_out 0 2f
 .ic v(xtb.xgen.tank2_p)={vdd+0.2} v(xtb.xgen.tank2_n)={vdd-0.2}
 .ic v(xtb.xgen.tank3_p)={vdd+0.2} v(xtb.xgen.tank3_n)={vdd-0.2}
 
-.tran 2p 49n 0 2p
+* 3 ps steps give about 75 points a cycle at 4.5 GHz. 2 ps moved the isolation by 0.04 dB at tt
+* and took half as long again.
+.tran 3p 49n 0 3p
 .control
 save v(lo_p) v(lo_n) v(xtb.xgen.tank1_p) v(xtb.xgen.tank1_n) v(xtb.xgen.tank2_p) v(xtb.xgen.tank2_n) v(xtb.xgen.tank3_p) v(xtb.xgen.tank3_n)
 run

@@ -90,7 +90,7 @@ save v(vdd) v(tank1_p) v(tank1_n) v(tank2_p) v(tank2_n) v(tank3_p) v(tank3_n)
 * where every bank switch is also on and adds its own loss. Band 3 has the
 * smallest coil and the lowest Rp of the three (about 370 ohm differential).
 * The deselected state adds the shunt loss through the tap.
-tran 2p 12n 0 2p
+tran 3p 12n 0 3p
 let tank1 = v(tank1_p) - v(tank1_n)
 let tank2 = v(tank2_p) - v(tank2_n)
 let tank3 = v(tank3_p) - v(tank3_n)
@@ -124,7 +124,7 @@ end
 * hop sequence at code 13
 alterparam hop = 1
 reset
-tran 2p 20n 0 2p
+tran 3p 20n 0 3p
 let tank1 = v(tank1_p) - v(tank1_n)
 let tank2 = v(tank2_p) - v(tank2_n)
 let tank3 = v(tank3_p) - v(tank3_n)

@@ -114,7 +114,7 @@ set settled = 1
 foreach code 0 31
   alterparam code = $code
   reset
-  tran 2p 11.5n 4n 2p
+  tran 3p 11.5n 4n 3p
   let node1 = v(xtb.xgen.tank1_p)
   let node2 = v(xtb.xgen.tank1_n)
   let node3 = v(xtb.xgen.xvco1.tail)

@@ -76,7 +76,7 @@ def deck(codes, dwells, stop, vdd, header, netlist, pre_en_at=None, name="run"):
               ".ends counter_input"]
     # each tank starts 0.2 V a side off balance, near its final swing, so that the dwells can be short
     lines += [f".ic v(xtb.xgen.tank{band}_p)={{vdd+0.2}} v(xtb.xgen.tank{band}_n)={{vdd-0.2}}" for band in BANDS]
-    lines += [f".tran 2p {stop * 1e9:.6g}n 0 2p", ".control",
+    lines += [f".tran 3p {stop * 1e9:.6g}n 0 3p", ".control",
               "save v(lo_p) v(lo_n) v(xtb.sel1) v(xtb.sel2) v(xtb.sel3) v(div_out) i(vdd)", "run",
               "set wr_singlescale", "set wr_vecnames", "let lo = v(lo_p) - v(lo_n)", "let supply = -i(vdd)"]
     lines += [f"let sel{band} = v(xtb.sel{band})" for band in BANDS]
