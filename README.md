@@ -23,7 +23,60 @@ coil3 ── lcvco3 ──► hopswitch3 ──┘                     │
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `make test` (`.ci/run`) on a clean clone at commit 8825d2a: the
+generator's configuration ended SIGNOFF OPEN, with exactly the nine model, logic and flow rows of the
+pending list failing, and the drawn core's and the crossed corners' configurations ended SIGNOFF PASS.
+The switches, the combiner and the follower are simulated from the extracted core (fingers merged, every
+capacitor kept); the oscillators, the bias and the prescaler are schematic transistors with estimated
+wire loads. The worst corner is named.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Carrier error after the trim search, whole circuit | at most 1.0% | 0.39% | ff_cold | extracted core |
+| Carrier error at tt alone | at most 1.0% | 0.036% | tt | extracted core |
+| Hop amplitude error 2 ns after the select edge | at most 10% | 0.45% | ss_hot | extracted core |
+| Hop period error 2 ns after the select edge | at most 2% | 0.40% | ss_hot | extracted core |
+| Hop amplitude error at 1 ns (stretch) | at most 10% | 2.95% | ss_hot | extracted core |
+| Hop period error at 1 ns (stretch) | at most 2% | 1.85% | ss_hot | extracted core |
+| Least output swing | at least 300 mV pp | 433 mV pp | ss_hot | extracted core |
+| Unselected carrier at the output | at most -25 dBc | -47.0 dBc | ss_cold | extracted core |
+| The same, 8 mismatch samples | at most -25 dBc | -51.3 dBc | tt | extracted core |
+| The same, against the stretch limit | at most -35 dBc | -47.0 dBc | ss_cold | extracted core |
+| Unselected carrier, core alone (core bench) | at most -25 dBc | -48.7 dBc | ss_hot | extracted core |
+| Oscillator amplitude change, selected against deselected | at most 5% | 2.04% | ff_cold | extracted core |
+| The same, 8 mismatch samples | at most 5% | 1.05% | tt | extracted core |
+| Oscillator start-up, code 31, 1 mV imbalance | at most 30 ns | 4.7 ns | ss_hot | schematic oscillators |
+| Switch gate time constant | at most 300 ps | 123 ps | ss_hot | extracted core |
+| Prescaler ratio, 3.0 to 4.94 GHz at 300 mV pp differential | 31.9 to 32.1 | 32 at all 24 points | every corner | schematic |
+| Power with the prescaler off | at most 60 mW | 39.4 mW | tt | extracted core |
+| Worst voltage across two terminals of a device on a tank, bank, tap or lo node (the project's row) | at most 1.95 V | 1.86 V | ff_cold | extracted core |
+
+The crossed configuration held the prescaler's ratio and tail headroom at all nine crossings and the
+device voltages at the four 1.98 V ones, and passed. The swing reaches the 400 mV pp that was aimed for
+at every locked corner (433 to 517 mV pp). At the crossing ss, 1.62 V, 85 C with low resistors the whole
+generator gave 348 mV pp, and the core bench, whose drive is the least tank swing of its supply and
+temperature at code 13, gave 277 mV pp (`doc/crossed_corners.rst`, made by `make crossed` at commit
+b103b74, with 2 ps time steps in place of the 3 ps of CI).
+
+The calibration rows (model), the logic rows and the flow rows have no bench yet and stand on the pending
+list, with the second circuit fault, the logic fault and the datasheet. Both planted faults that exist are
+caught by that run: the input shunt M3 entered with one finger in place of four (in the schematic and the
+layout script alike) fails amplitude_change, and the output shunt's gate wired to the M3 gate track in the
+layout script fails LVS.
+
+The trim search of the same run found codes 13 at tt, 5 at ss_cold, 4 at ss_hot and 23 at ff_cold, each the
+same for all three oscillators.
+The operating point of every current source at every corner is in `doc/operating_point.rst` (schematic).
+Two plan figures are missed there: M1's overdrive at the peak of its channel is 0.13 V at ss_cold against
+the 0.3 V that the plan aimed for, and the combiner tails keep 0.101 V of headroom at ss_hot, with no row
+affected.
+
+![Hop from band 3 to band 1](doc/hop.png)
+
+![Output spectrum with band 1 selected](doc/spectrum.png)
+
+The two plots are drawn by `scripts/plots.py` (`make plots`) from the top and iso benches at tt, with the
+core from its extraction, at commit b7b3303 (2 ps steps).
 
 ## The drawn core
 
@@ -73,7 +126,8 @@ pending list.
 
     make setup test
 
-CI_TIME
+That run took 22 minutes 42 seconds on this machine's 8 cores and 142.6 CPU-minutes (user and system
+time of `time bash .ci/run`), so a machine with 2 cores needs about 75 minutes.
 
 | Target | What it does |
 |---|---|
