@@ -5,9 +5,10 @@
 * taps
 * 90 fF a side against about 150 fF at the switch node passes over a third of the tank
 * swing. The low-cap corners shrink the tap but not the node's junctions, so the tap is
-* sized there, at the cost of about half a point of amplitude change.
-xtap_p tank_p sw_p sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52
-xtap_n tank_n sw_n sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52
+* sized there, at the cost of about half a point of amplitude change. Four units of
+* 22.5 fF each, drawn two by two.
+xtap_p tank_p sw_p sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17 m=4
+xtap_n tank_n sw_n sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17 m=4
 
 * series pair
 * M1, M3 and M2 sit in an isolated p-well at vbs, the level of their channels. An on

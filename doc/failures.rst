@@ -220,3 +220,14 @@ Generic poly resistors after a second GDS write
    Writing the switch cell's GDS and then the core's in one Magic session left the high-resistance poly
    marker out of the second file, and LVS read every res_high_po as a generic poly resistor. The script
    now writes only the core.
+
+Lone dummy gate pads
+   The dummy fingers at the ends of an interdigitated combiner pair keep the generator's gate pads, and
+   left alone those metal 1 pads are smaller than the 0.083 um² minimum area (m1.6). Each dummy pad now
+   carries a metal 1 strap to the ring, beside the local interconnect that ties the gate there.
+
+Wider coupling capacitors over the select drops
+   Square 2 x 2 arrays of the 406 fF coupling capacitor came out 18.8 um wide, and their metal 4 reached
+   the metal 4 drops that carry sel and cal_sel down past the buffer, shorting each pair of selects (LVS)
+   and breaking metal 4 spacing. The units are now 5.5 by 8.78 um, so the array is as wide as the single
+   plate was and taller instead.

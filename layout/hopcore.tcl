@@ -48,6 +48,41 @@ proc place {use device x y args} {
     return [bbox_um $use]
 }
 
+# A capacitor of four equal MIM units (w across, l up), two by two, whose bounding box starts at
+# (x, y), mirrored left to right when asked. The generator joins each column's bottom plates on
+# metal4; we join the columns' bottom plates on metal3 and their top plates with a metal4 bar above
+# the array. Returns the bounding box and the bar.
+proc mim_quad {use w l x y mirror} {
+    place $use sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $l nx 2 ny 2
+    select cell $use
+    if {$mirror} { sideways }
+    lassign [lmap v [box values] {expr {$v * 0.005}}] bl bb br bt
+    move e [expr {$x - $bl}]um
+    move n [expr {$y - $bb}]um
+    select clear
+    set br [expr {$br - $bl + $x}]; set bt [expr {$bt - $bb + $y}]
+    set bl $x; set bb $y
+
+    # bottom plates across the gap between the columns, in both rows
+    set gap_l [expr {$bl + $w + 1.86}]
+    foreach row_bottom [list [expr {$bb + 0.6}] [expr {$bb + $l + 2.2}]] {
+        rect metal3 [expr {$gap_l - 0.1}] $row_bottom [expr {$gap_l + 1.3}] [expr {$row_bottom + $l + 0.4}]
+    }
+
+    # top plates of both columns up to the bar
+    if {$mirror} {
+        set columns [list [expr {$br - $w - 0.005}] [expr {$br - 0.395}] \
+                          [expr {$br - 2 * $w - 3.065}] [expr {$br - $w - 3.455}]]
+    } else {
+        set columns [list [expr {$bl + 0.395}] [expr {$bl + $w + 0.005}] \
+                          [expr {$bl + $w + 3.455}] [expr {$bl + 2 * $w + 3.065}]]
+    }
+    set bar [list [expr {$bl + 0.395}] [expr {$bt + 0.3}] [expr {$br - 0.395}] [expr {$bt + 0.9}]]
+    foreach {x1 x2} $columns { rect metal4 $x1 [expr {$bt - 0.1}] $x2 [lindex $bar 3] }
+    rect metal4 {*}$bar
+    return [dict create box [list $bl $bb $br $bt] bar $bar]
+}
+
 # MOSFET whose guard ring starts at (x, y); returns the geometry that the wiring needs
 proc mos {use device w l nf x y} {
     set b [place $use $device [expr {$x + 0.085}] [expr {$y + 0.085}] w $w l $l nf $nf]
@@ -238,13 +273,11 @@ proc draw_hopswitch {} {
 
     # taps, mirror images, bottom plates toward the axis
     set y_cap [expr {[dict get $m1p rt] + 2.5}]
-    set tap 6.52
-    set tap_p [place tap_p sky130_fd_pr__cap_mim_m3_1 [expr {-1.22 - $tap - 1.86}] $y_cap w $tap l $tap]
-    set tap_n [place tap_n sky130_fd_pr__cap_mim_m3_1 1.22 $y_cap w $tap l $tap]
-    select cell tap_n
-    sideways
-    select clear
-    set cap_top [lindex $tap_p 3]
+    set tap 3.17
+    set tap_width [expr {2 * $tap + 4.92}]
+    set tap_p [mim_quad tap_p $tap $tap [expr {-1.22 - $tap_width}] $y_cap 0]
+    set tap_n [mim_quad tap_n $tap $tap 1.22 $y_cap 1]
+    set bar_top [lindex [dict get $tap_p bar] 3]
 
     # sw_p and sw_n run on metal2 from the M1 drains across M3 and up to the bottom plates
     sd_bar $m1p 1 $hi
@@ -255,22 +288,21 @@ proc draw_hopswitch {} {
     rect metal2 -2.73 [expr {$mid - 0.19}] [lindex [dict get $m3 cols] 0] [expr {$mid + 0.19}]
     rect metal2 [lindex [dict get $m3 cols] 1] [expr {$hi - 0.19}] [lindex [dict get $m1n cols] 7] [expr {$hi + 0.19}]
     foreach {x net} {-2.6 sw_p 2.6 sw_n} {
-        rect metal2 [expr {$x - 0.13}] [expr {$mid - 0.19}] [expr {$x + 0.13}] [expr {$y_cap + 0.5}]
-        via2_at $x [expr {$y_cap + 0.3}]
-        rect metal3 [expr {$x - 0.2}] [expr {$y_cap + 0.1}] [expr {$x + 0.2}] [expr {$y_cap + 0.8}]
+        rect metal2 [expr {$x - 0.13}] [expr {$mid - 0.19}] [expr {$x + 0.13}] [expr {$y_cap + 1.1}]
+        via2_at $x [expr {$y_cap + 0.9}]
+        rect metal3 [expr {$x - 0.2}] [expr {$y_cap + 0.6}] [expr {$x + 0.2}] [expr {$y_cap + 1.2}]
     }
     sd_bar $m1p 0 $lo
     sd_bar $m1n 0 $lo
 
-    # feeds on metal4 from the top plates to the top edge
-    set feed_top [expr {$cap_top + 1.5}]
+    # feeds on metal4 from the top plates' bars to the top edge
+    set feed_top [expr {$bar_top + 1.5}]
     global switch_ports
     set switch_ports [dict create]
     foreach {cap net} [list $tap_p tank_p $tap_n tank_n] {
-        set x [expr {([lindex $cap 0] + [lindex $cap 2]) / 2.0}]
-        set inset [expr {0.395 + $tap / 2.0}]
-        if {$net eq "tank_p"} { set x [expr {[lindex $cap 0] + $inset}] } else { set x [expr {[lindex $cap 2] - $inset}] }
-        rect metal4 [expr {$x - 1.0}] [expr {$cap_top - 1.0}] [expr {$x + 1.0}] $feed_top
+        lassign [dict get $cap box] x1 - x2 -
+        set x [expr {($x1 + $x2) / 2.0}]
+        rect metal4 [expr {$x - 1.0}] [expr {$bar_top - 0.3}] [expr {$x + 1.0}] $feed_top
         port_label $net metal4 [expr {$x - 1.0}] [expr {$feed_top - 0.5}] [expr {$x + 1.0}] $feed_top
         dict set switch_ports $net [list [expr {$x - 1.0}] [expr {$feed_top - 0.5}] [expr {$x + 1.0}] $feed_top]
     }
@@ -281,8 +313,7 @@ proc draw_hopswitch {} {
 
     # vss shields on metal4 between the two taps and at the cell's edges, down to the vss track
     foreach x {0.0 20.3} {
-        pin A vss $x $a_top 0
-        lappend drops [list $x $a_top $a_top]
+        drop4 A vss $x $a_top
         rect metal4 [expr {$x - 0.3}] $a_top [expr {$x + 0.3}] $feed_top
     }
     set bx [gate_loop $m1p left]
@@ -500,6 +531,84 @@ proc sink {use w nf x y drain_net drain_col source_col} {
     return $d
 }
 
+# A combiner pair interdigitated in one row: units of two fingers about a shared drain alternate
+# between the halves (p n p n ...), with a dummy finger at each end whose sides join the tail and whose
+# gate joins the ring. Contacts alternate top and bottom at this length, so each row of gate pads
+# holds both halves: the p pads rise on metal1 to a bar beyond the n bar, the n pads drop a via to
+# a metal2 bar, and the two rows of each half meet at its side of the ring.
+proc pair_row {use w nf x y b} {
+    set d [mos $use sky130_fd_pr__nfet_01v8_lvt $w 0.15 [expr {2 * $nf + 2}] $x $y]
+    set cols [dict get $d cols]
+    set fingers [dict get $d fingers]
+    set rl [dict get $d rl]; set rr [dict get $d rr]
+    set rb [dict get $d rb]; set rt [dict get $d rt]
+    set cy [dict get $d cy]
+
+    # sources, then each half's drains, on metal2 bars leaving at the sides
+    set y_source [expr {$cy - 0.65}]
+    set y_drain [dict create n $cy p [expr {$cy + 0.65}]]
+    set xs [dict create source {} p {} n {}]
+    set c 0
+    foreach col $cols {
+        if {$c % 2 == 1 || $c == 0 || $c == 2 * $nf + 2} {
+            set bar source
+        } else {
+            set bar [expr {($c / 2 - 1) % 2 == 0 ? "p" : "n"}]
+        }
+        dict lappend xs $bar $col
+        incr c
+    }
+    set exits [dict create source [expr {$rl - 1.8}] p [expr {$rl - 1.2}] n [expr {$rr + 1.2}]]
+    dict for {bar at} $exits {
+        set y [expr {$bar eq "source" ? $y_source : [dict get $y_drain $bar]}]
+        foreach col [dict get $xs $bar] { via1_at $col $y }
+        set span [concat [dict get $xs $bar] $at]
+        rect metal2 [expr {[tcl::mathfunc::min {*}$span] - 0.13}] [expr {$y - 0.19}] \
+            [expr {[tcl::mathfunc::max {*}$span] + 0.13}] [expr {$y + 0.19}]
+    }
+    pin F tail$b [dict get $exits source] $y_source
+    pin E out_n [dict get $exits p] [dict get $y_drain p]
+    pin E out_p [dict get $exits n] [dict get $y_drain n]
+
+    # gate pads: even fingers at the bottom, odd ones at the top
+    set rows [dict create top [list [expr {$rt - 0.595}] [expr {$rt + 0.35}] [expr {$rt + 1.1}]] \
+                          bottom [list [expr {$rb + 0.595}] [expr {$rb - 0.35}] [expr {$rb - 1.1}]]]
+    set last [expr {2 * $nf + 1}]
+    dict for {row ys} $rows {
+        lassign $ys y_pad y_n y_p
+        set ends [dict create p {} n {}]
+        for {set f [expr {$row eq "top" ? 1 : 0}]} {$f <= $last} {incr f 2} {
+            set fx [lindex $fingers $f]
+            if {$f == 0 || $f == $last} {
+                # dummy gate to the ring on local interconnect
+                set edge [expr {$row eq "top" ? $rt - 0.1 : $rb + 0.1}]
+                rect locali [expr {$fx - 0.165}] [expr {min($y_pad, $edge)}] [expr {$fx + 0.165}] [expr {max($y_pad, $edge)}]
+                rect metal1 [expr {$fx - 0.145}] [expr {min($y_pad, $edge)}] [expr {$fx + 0.145}] [expr {max($y_pad, $edge)}]
+                continue
+            }
+            set half [expr {(($f - 1) / 2) % 2 == 0 ? "p" : "n"}]
+            set to [expr {$half eq "p" ? $y_p : $y_n}]
+            rect metal1 [expr {$fx - 0.115}] [expr {min($y_pad, $to)}] [expr {$fx + 0.115}] [expr {max($y_pad, $to)}]
+            if {$half eq "n"} { via1_at $fx $to }
+            dict lappend ends $half $fx
+        }
+        rect metal1 [expr {$rl - 0.68}] [expr {$y_p - 0.15}] [expr {[lindex [dict get $ends p] end] + 0.115}] [expr {$y_p + 0.15}]
+        via1_at [expr {$rr + 0.55}] $y_n
+        rect metal2 [expr {[lindex [dict get $ends n] 0] - 0.13}] [expr {$y_n - 0.19}] [expr {$rr + 0.68}] [expr {$y_n + 0.19}]
+    }
+    lassign [dict get $rows top] - top_n top_p
+    lassign [dict get $rows bottom] - bottom_n bottom_p
+    rect metal1 [expr {$rl - 0.68}] [expr {$bottom_p - 0.15}] [expr {$rl - 0.42}] [expr {$top_p + 0.15}]
+    rect metal1 [expr {$rr + 0.42}] $bottom_n [expr {$rr + 0.68}] $top_n
+    dpin E gate${b}_p [expr {$rl - 0.55}] $top_p
+    pin E gate${b}_n [expr {$rr + 0.55}] $top_n
+
+    # ring to vss from its left edge, below the source bar
+    set y_tap [expr {$rb + 0.5}]
+    rect mcon $rl [expr {$y_tap - 0.085}] [expr {$rl + 0.17}] [expr {$y_tap + 0.085}]
+    dpin F vss [expr {$rl + 0.085}] $y_tap
+}
+
 # Combiner and follower in one cell, each branch under its switch
 # branch axes at 0, pitch and 2 pitch, as the switch cells abut
 proc draw_buffer {pitch} {
@@ -510,7 +619,7 @@ proc draw_buffer {pitch} {
     box values 0 0 0 0
 
     # sizes, as in the combiner and follower schematics
-    set cap 14.1
+    set cap_w 5.5; set cap_l 8.78
     set pair_w 2; set pair_nf 10
     set tail_w 8; set tail_nf 33
     set load_l 2.6
@@ -520,8 +629,8 @@ proc draw_buffer {pitch} {
 
     set track 0.8
     set cap_top -1.0
-    set cap_height [expr {$cap + 0.4}]
-    set cap_width [expr {$cap + 1.86}]
+    set cap_height [expr {2 * $cap_l + 3.2}]
+    set cap_width [expr {2 * $cap_w + 4.92}]
     set cap_bottom [expr {$cap_top - $cap_height}]
     set e_top [expr {$cap_bottom - 1.6}]
     # out_p and out_n, the combiner's high-impedance outputs, get empty tracks either side
@@ -539,19 +648,15 @@ proc draw_buffer {pitch} {
         set axis [expr {($b - 1) * $pitch}]
 
         # coupling caps, top plates toward the axis where the switch outputs land
-        set left [expr {$axis - 0.8 - $cap_width}]
-        place cin${b}_p sky130_fd_pr__cap_mim_m3_1 $left $cap_bottom w $cap l $cap
-        select cell cin${b}_p
-        sideways
-        select clear
-        place cin${b}_n sky130_fd_pr__cap_mim_m3_1 [expr {$axis + 0.8}] $cap_bottom w $cap l $cap
+        mim_quad cin${b}_p $cap_w $cap_l [expr {$axis - 0.8 - $cap_width}] $cap_bottom 1
+        mim_quad cin${b}_n $cap_w $cap_l [expr {$axis + 0.8}] $cap_bottom 0
         foreach {side x1 x2} [list p [expr {$axis - 3.0}] [expr {$axis - 0.8}] n [expr {$axis + 0.8}] [expr {$axis + 3.0}]] {
             rect metal4 $x1 [expr {$cap_top - 4.0}] $x2 0.5
             set xp [expr {$side eq "p" ? $x2 - 0.2 : $x1 + 0.2}]
             port_label in${b}_$side metal4 [expr {$xp - 0.2}] -0.4 [expr {$xp + 0.2}] 0
         }
         foreach {side x} [list p [expr {$axis - 4.0}] n [expr {$axis + 4.0}]] {
-            rect metal3 [expr {$x - 0.4}] [expr {$cap_bottom - 0.8}] [expr {$x + 0.4}] [expr {$cap_bottom + 0.5}]
+            rect metal3 [expr {$x - 0.4}] [expr {$cap_bottom - 0.8}] [expr {$x + 0.4}] [expr {$cap_bottom + 1.0}]
             via2_at $x [expr {$cap_bottom - 0.4}]
             pin E gate${b}_$side $x [expr {$cap_bottom - 0.4}]
         }
@@ -565,18 +670,10 @@ proc draw_buffer {pitch} {
             if {$side eq "p"} { set to_gate $end2; set to_bias $end1 } else { set to_gate $end1; set to_bias $end2 }
             dpin E gate${b}_$side $to_gate $y
             dpin E vbc $to_bias $y
-            set ring [dict create rl [dict get $r rl] rr [dict get $r rr] rb [dict get $r rb] rt [dict get $r rt]]
-            edge_pin F vss $ring bottom [expr {([dict get $r rl] + [dict get $r rr]) / 2.0}]
+            edge_pin F vss $r bottom [expr {([dict get $r rl] + [dict get $r rr]) / 2.0}]
         }
-        set pair_height [expr {$pair_w + 1.74}]
-        set mp [mos m${b}_p sky130_fd_pr__nfet_01v8_lvt $pair_w 0.15 $pair_nf [expr {$axis - 7.6}] [expr {$row1_top - $pair_height}]]
-        set mn [mos m${b}_n sky130_fd_pr__nfet_01v8_lvt $pair_w 0.15 $pair_nf [expr {$axis + 1.5}] [expr {$row1_top - $pair_height}]]
-        foreach {m side drain gate_side} [list $mp p out_n left $mn n out_p right] {
-            terminals $m E $drain 1 F tail$b [expr {$gate_side eq "left" ? 4 : 6}]
-            set bx [gate_loop $m $gate_side]
-            dpin E gate${b}_$side $bx [lindex [dict get $m padt] 1]
-            edge_pin F vss $m bottom [expr {$gate_side eq "left" ? [dict get $m rr] - 0.3 : [dict get $m rl] + 0.3}]
-        }
+        set pair_width [expr {(2 * $pair_nf + 2) * 0.48 + 1.31}]
+        pair_row m$b $pair_w $pair_nf [expr {$axis - $pair_width / 2.0}] [expr {$row1_top - $pair_w - 3.3}] $b
 
         # tail under the pair
         set tail_width [expr {$tail_nf * 0.79 + 1.31}]

@@ -90,14 +90,18 @@ on the right edge as a pair. The tap feeds have vss shields on metal 4 between t
 branches. M1, M3 and M2 sit in an isolated p-well at vbs and the followers in their own at lo, each in
 deep n-well with an n-well ring tied to vdd.
 
+Each combiner pair is one row of 22 fingers on the branch axis: units of two fingers about a shared
+drain alternate between the two halves, and a dummy finger at each end has its sides on the tail and its
+gate on the ring. Every MIM capacitor is four equal units, two by two, and the two sides of a branch
+are mirror images: the taps are units of 3.17 by 3.17 um (22.5 fF) and the coupling capacitors units of
+5.5 by 8.78 um (102 fF).
+
 ![The drawn core](doc/hopcore.png)
 
 `make layout` writes `build/layout/hopcore.gds`, and `make extract` matches it to the schematic
 (`circuits/hopcore.spice`) with `signoff extract` and merges each transistor's fingers into one device,
 keeping every capacitor (`scripts/merge_fingers.py`). The generator's benches simulate that merged
-netlist, so the estimated wire loads stay only on the core's outer ports: the tank feeds and lo. Two
-items of the plan's matching are not drawn: the combiner pairs are two mirrored devices, not interdigitated
-with dummies, and the MIM capacitors are single plates, not unit cells.
+netlist, so the estimated wire loads stay only on the core's outer ports: the tank feeds and lo.
 
 The prescaler and the oscillators stay schematic, with estimated wire loads.
 
