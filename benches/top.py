@@ -27,9 +27,10 @@ DWELL = 6.5e-9
 SEQUENCE = (1, 2, 3, 1, 3, 2, 1)
 SETTLED_FROM = 4.5e-9
 
-# The calibration FSM waits four reference cycles after raising pre_en before it counts.
+# The check counts from two reference cycles after pre_en, well before the calibration logic opens its
+# first window, so the prescaler must start faster than the logic needs.
 REFERENCE = 66e6
-PRESCALER_WAIT = 4 / REFERENCE
+PRESCALER_WAIT = 2 / REFERENCE
 DIVIDED_CYCLES = 2
 PRESCALE = 32
 
