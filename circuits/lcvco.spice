@@ -24,10 +24,12 @@ xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=15.82 l=16
 
 * bank
 * Each bit is a MIM pair into a switch across the pair, so the differential step is
-* half of one MIM less its off-state share. The unit MIM is 24.5 fF, which with the
-* switch junctions gives a step of 1.22% of the tank capacitance, and codes 0 and 31
-* sit about 9% above and below code 13. Switch widths scale with the bit to keep the
-* on-state Q of every bit near 40 at 4.5 GHz.
+* half of one MIM less its off-state share. The step of bit 0 is 1.22% of the tank
+* capacitance, and codes 0 and 31 sit about 9% above and below code 13. Switch widths
+* scale with the bit to keep the on-state Q of every bit near 40 at 4.5 GHz. The bleed
+* and park resistors put a load of about 20 fF on each bank node whatever the bit,
+* which takes a larger share of the small bits' off state, so bits 0 to 3 carry MIMs
+* wider than binary (31.6 fF for bit 0) to keep the steps binary.
 
 * bank bias
 * Each switch node has two equal resistors, one to the inverted bit and one to vss.
@@ -47,8 +49,8 @@ xrail_bottom von vss vss sky130_fd_pr__res_high_po w=0.35 l=42.3
 xcrail von vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * bit 0
-xcbank0_p tank_p bank0_p sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.54
-xcbank0_n tank_n bank0_n sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.54
+xcbank0_p tank_p bank0_p sky130_fd_pr__cap_mim_m3_1 w=4.05 l=3.54
+xcbank0_n tank_n bank0_n sky130_fd_pr__cap_mim_m3_1 w=4.05 l=3.54
 xswitch0 bank0_p on0 bank0_n vss sky130_fd_pr__nfet_01v8 w=10.2 l=0.15 nf=2 ad=1.479 as=2.958 pd=10.78 ps=21.56
 xbleed0_p bank0_p off0 vss sky130_fd_pr__res_high_po w=0.35 l=313.2
 xbleed0_n bank0_n off0 vss sky130_fd_pr__res_high_po w=0.35 l=313.2
@@ -60,8 +62,8 @@ xinvon0_n on0 off0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xinvon0_p on0 off0 von vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit 1
-xcbank1_p tank_p bank1_p sky130_fd_pr__cap_mim_m3_1 w=6.49 l=3.54
-xcbank1_n tank_n bank1_n sky130_fd_pr__cap_mim_m3_1 w=6.49 l=3.54
+xcbank1_p tank_p bank1_p sky130_fd_pr__cap_mim_m3_1 w=7.02 l=3.54
+xcbank1_n tank_n bank1_n sky130_fd_pr__cap_mim_m3_1 w=7.02 l=3.54
 xswitch1 bank1_p on1 bank1_n vss sky130_fd_pr__nfet_01v8 w=20.4 l=0.15 nf=4 ad=2.958 as=4.437 pd=21.56 ps=32.34
 xbleed1_p bank1_p off1 vss sky130_fd_pr__res_high_po w=0.35 l=155.6
 xbleed1_n bank1_n off1 vss sky130_fd_pr__res_high_po w=0.35 l=155.6
@@ -73,8 +75,8 @@ xinvon1_n on1 off1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xinvon1_p on1 off1 von vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit 2
-xcbank2_p tank_p bank2_p sky130_fd_pr__cap_mim_m3_1 w=13.14 l=3.54
-xcbank2_n tank_n bank2_n sky130_fd_pr__cap_mim_m3_1 w=13.14 l=3.54
+xcbank2_p tank_p bank2_p sky130_fd_pr__cap_mim_m3_1 w=13.47 l=3.54
+xcbank2_n tank_n bank2_n sky130_fd_pr__cap_mim_m3_1 w=13.47 l=3.54
 xswitch2 bank2_p on2 bank2_n vss sky130_fd_pr__nfet_01v8 w=40.8 l=0.15 nf=8 ad=5.916 as=7.395 pd=43.12 ps=53.9
 xbleed2_p bank2_p off2 vss sky130_fd_pr__res_high_po w=0.35 l=76.8
 xbleed2_n bank2_n off2 vss sky130_fd_pr__res_high_po w=0.35 l=76.8
@@ -86,8 +88,8 @@ xinvon2_n on2 off2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xinvon2_p on2 off2 von vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit 3
-xcbank3_p tank_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=26.43 l=3.54
-xcbank3_n tank_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=26.43 l=3.54
+xcbank3_p tank_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=26.63 l=3.54
+xcbank3_n tank_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=26.63 l=3.54
 xswitch3 bank3_p on3 bank3_n vss sky130_fd_pr__nfet_01v8 w=81.6 l=0.15 nf=16 ad=11.832 as=13.311 pd=86.24 ps=97.02
 xbleed3_p bank3_p off3 vss sky130_fd_pr__res_high_po w=0.35 l=37.4
 xbleed3_n bank3_n off3 vss sky130_fd_pr__res_high_po w=0.35 l=37.4
