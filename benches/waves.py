@@ -10,16 +10,17 @@ class MeasureError(Exception):
     """A waveform that can't give the figure asked of it."""
 
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, as {name: array}."""
+def read_wrdata(path, names, scale="time"):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, as {name: array}.
+    The first column is the scale (time, or frequency for a noise record)."""
     try:
         with open(path) as stream:
             header = stream.readline().split()
             rows = [line.split() for line in stream if line.strip()]
     except OSError as error:
         raise MeasureError(f"no waveform file: {error}") from None
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: the first column is not time")
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: the first column is not {scale}")
     try:
         table = numpy.array(rows, dtype=float)
     except ValueError:
@@ -27,12 +28,12 @@ def read_wrdata(path, names):
     if table.ndim != 2 or table.shape[1] != len(header) or len(table) < 2:
         raise MeasureError(f"{path}: {len(rows)} rows do not fill {len(header)} columns")
     columns = {name.lower(): table[:, index] for index, name in enumerate(header)}
-    missing = [name for name in ["time", *names] if name.lower() not in columns]
+    missing = [name for name in [scale, *names] if name.lower() not in columns]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    if numpy.any(numpy.diff(columns["time"]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return {name: columns[name.lower()] for name in ["time", *names]}
+    if numpy.any(numpy.diff(columns[scale]) <= 0):
+        raise MeasureError(f"{path}: {scale} does not increase")
+    return {name: columns[name.lower()] for name in [scale, *names]}
 
 
 def _window(time, value, start, stop):
