@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: setup test unit layout extract signoff top op plots crossed clean
+.PHONY: setup test unit layout extract signoff top op plots noise crossed clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -42,12 +42,20 @@ crossed: extract
 op:
 	$(PYTHON) scripts/op_table.py
 
-# doc/hop.png and doc/spectrum.png from the top and iso benches at tt, doc/hopcore.png from the layout
+# the datasheet's curves from the top and iso benches at tt and the model bench at tt and the extreme
+# corners, and doc/hopcore.png from the layout
+PLOT_CORNERS := tt ss_hot ff_cold
 plots: extract
 	signoff sim signoff/hopgen.toml top --corner tt --out build/plots/top
 	signoff sim signoff/hopgen.toml iso --corner tt --samples 0 --out build/plots/iso
-	$(PYTHON) scripts/plots.py build/plots/top/spec/top/tt build/plots/iso/spec/iso/tt
+	for corner in $(PLOT_CORNERS); do signoff sim signoff/hopgen.toml model --corner $$corner --out build/plots/model_$$corner || exit 1; done
+	$(PYTHON) scripts/plots.py build/plots/top/spec/top/tt build/plots/iso/spec/iso/tt \
+		$(foreach corner,$(PLOT_CORNERS),build/plots/model_$(corner)/spec/model/$(corner))
 	$(PYTHON) scripts/layout_png.py
+
+# phase noise estimate of the three oscillators at every corner, for the datasheet
+noise: extract
+	for corner in tt ss_cold ss_hot ff_cold; do signoff sim signoff/hopgen.toml noise --corner $$corner --out build/noise_$$corner || exit 1; done
 
 clean:
 	rm -rf build

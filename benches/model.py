@@ -40,6 +40,8 @@ FIRST_KICK = 24e-3
 KICK_GAIN = 1.4
 KICK_RANGE = (2e-3, 0.1)
 SWEEPS = (tuple(range(16)), tuple(range(31, 15, -1)))
+# largest amplitude pull that the fit looks for
+PULL_RANGE = 0.5
 
 # hop run at the reset code: band 3 selected, then band 1 from HOP_AT; selects have 100 ps edges through 1 kohm
 # The swing steps between the two states by about 1% at once, too little to read a relaxation from, so
@@ -198,18 +200,53 @@ def capacitance(hertz, inductance):
     return 1 / ((2 * math.pi * hertz) ** 2 * inductance)
 
 
-def fit_bank(frequencies, inductance):
-    """C0 from code 0 and each bit's capacitance from its one-hot code, from {code: Hz}."""
-    missing = [code for code in (0, *(2 ** bit for bit in range(BITS))) if code not in frequencies]
+def fit_bank(frequencies, inductance, swings=None):
+    """C0 from code 0, each bit's capacitance from its one-hot code and the amplitude pull from the last
+    code, from {code: Hz} and {code: V pp}. With no swings, or one swing at every code, the pull is 0.
+
+    The frequency falls as the tank's swing falls below its swing at code 0, as more bits and their
+    switches' loss come in, which a sum of bit capacitances alone leaves out. For a trial pull the
+    one-hot frequencies are taken back to code 0's swing and give C0 and the bits, and the pull is the
+    one that then puts the last code on its transistor frequency.
+    """
+    missing = [code for code in (0, *(2 ** bit for bit in range(BITS)), CODES[-1]) if code not in frequencies]
     if missing:
         raise waves.MeasureError(f"no frequency at code {', '.join(map(str, missing))}")
-    c0 = capacitance(frequencies[0], inductance)
-    return c0, [capacitance(frequencies[2 ** bit], inductance) - c0 for bit in range(BITS)]
+
+    def bank(pull):
+        c0 = capacitance(frequencies[0], inductance)
+        bits = [capacitance(frequencies[2 ** bit] / amplitude_factor(swings, 2 ** bit, pull), inductance) - c0
+                for bit in range(BITS)]
+        return c0, bits
+
+    def miss(pull):
+        return bank_frequency(inductance, *bank(pull), CODES[-1], pull, swings) - frequencies[CODES[-1]]
+
+    if swings is None or swings[CODES[-1]] == swings[0]:
+        return (*bank(0.0), 0.0)
+    low, high = -PULL_RANGE, PULL_RANGE
+    if miss(low) * miss(high) > 0:
+        raise waves.MeasureError(f"no amplitude pull within +-{PULL_RANGE} puts the last code on its frequency")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if miss(low) * miss(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    pull = (low + high) / 2
+    return (*bank(pull), pull)
 
 
-def bank_frequency(inductance, c0, bits, code):
+def amplitude_factor(swings, code, pull):
+    """The frequency at code over that of its LC alone: 1 - pull (swing at code 0 / swing at code - 1)."""
+    if swings is None or pull == 0:
+        return 1.0
+    return 1 - pull * (swings[0] / swings[code] - 1)
+
+
+def bank_frequency(inductance, c0, bits, code, pull=0.0, swings=None):
     total = c0 + sum(bits[bit] for bit in range(BITS) if code >> bit & 1)
-    return 1 / (2 * math.pi * math.sqrt(inductance * total))
+    return amplitude_factor(swings, code, pull) / (2 * math.pi * math.sqrt(inductance * total))
 
 
 def worst_relative(found, reference):
@@ -407,11 +444,12 @@ def run_temperatures(log):
 def write_parameters(path, inductances, banks, swings, hop):
     with open(path, "w") as stream:
         for band in BANDS:
-            c0, bits = banks[band]
+            c0, bits, pull = banks[band]
             stream.write(f"inductance {band} 0 {inductances[band]:.9e}\n")
             stream.write(f"c0 {band} 0 {c0:.9e}\n")
             for bit in range(BITS):
                 stream.write(f"bit {band} {bit} {bits[bit]:.9e}\n")
+            stream.write(f"pull {band} 0 {pull:.9e}\n")
             for code in CODES:
                 stream.write(f"amplitude {band} {code} {swings[band][code]:.6e}\n")
             for name in ("lo_gain", "deselected", "relax_tau"):
@@ -477,14 +515,14 @@ def main():
 
     # model parameters
     inductances = {band: inductance for band, (_, inductance) in coils().items()}
-    banks = {band: fit_bank(frequencies[band], inductances[band]) for band in BANDS}
+    banks = {band: fit_bank(frequencies[band], inductances[band], swings[band]) for band in BANDS}
     hop_kicks = {band: kicks[band][RESET_CODE] * (RELAXATION_KICK if band == 2 else 1) for band in BANDS}
     hop, hop_transistors = hop_parameters(hop_run(environment, hop_kicks), vdd,
                                           {band: swings[band][RESET_CODE] for band in BANDS})
     for band in BANDS:
-        c0, bits = banks[band]
+        c0, bits, pull = banks[band]
         print(f"band {band} fit: L {inductances[band] * 1e9:.4g} nH, C0 {c0 * 1e15:.2f} fF, bits "
-              + " ".join(f"{bit * 1e15:.2f}" for bit in bits) + " fF")
+              + " ".join(f"{bit * 1e15:.2f}" for bit in bits) + f" fF, amplitude pull {pull:.4f}")
     print("hop fit: " + ", ".join(f"{name} {value:.4g}" for name, value in hop.items()))
     parameters = os.path.join(folder, "model_params.txt")
     write_parameters(parameters, inductances, banks, swings, hop)

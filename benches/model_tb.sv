@@ -32,6 +32,12 @@ module model_tb;
 
     always #(REFERENCE_HALF_PERIOD) ref_clk = ~ref_clk;
 
+    // calibration trace: each code and band change until cal_done, for the datasheet's plot
+    always @(code1 or code2 or code3 or cal_sel1 or cal_sel2 or cal_sel3)
+        if (rst_n === 1'b1 && cal_done !== 1'b1)
+            $display("trace %0.4f %0d %0d %0d %0d", ($realtime - RESET_RELEASE) / 1.0e6, code1, code2, code3,
+                     cal_sel1 + 2 * cal_sel2 + 3 * cal_sel3);
+
     initial begin
         #(RESET_RELEASE + TIMEOUT);
         $fatal(1, "model_tb: no cal_done within %0.0f us of reset release", TIMEOUT / 1.0e6);

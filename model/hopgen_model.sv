@@ -1,8 +1,8 @@
 // Real-number model of the hop generator: three LC oscillators, the switch network and the prescaler.
-// Each oscillator runs at f = 1 / (2 pi sqrt(L (C0 + the bit capacitances switched in))). A hop hands lo
-// to the new band when its switch gate has swung half way, the driver delay plus ln 2 gate time constants
-// after the select edge, and the new band's amplitude then relaxes with 2Q/w from its deselected to its
-// selected value.
+// Each oscillator runs at f = (1 - pull (A(0) / A(code) - 1)) / (2 pi sqrt(L (C0 + the bit capacitances
+// switched in))), where A is its tank amplitude against code. A hop hands lo to the new band when its
+// switch gate has swung half way, the driver delay plus ln 2 gate time constants after the select edge,
+// and the new band's amplitude then relaxes with 2Q/w from its deselected to its selected value.
 //
 // The parameters default to the design equations and are replaced from the file named by
 // +model_params=PATH. Every line of that file holds four fields, name band index value, in SI units:
@@ -11,6 +11,7 @@
 //   c0            band 0      tank capacitance at code 0 (F)
 //   bit           band 0..4   capacitance that the bit adds when set (F)
 //   amplitude     band 0..31  differential tank amplitude, selected, at that code (V pp)
+//   pull          band 0      how far the frequency falls with the amplitude below code 0's
 //   lo_gain       band 0      lo amplitude over tank amplitude
 //   deselected    band 0      tank amplitude deselected over selected
 //   relax_tau     band 0      amplitude relaxation time constant after a hop (s)
@@ -38,6 +39,7 @@ module hopgen_model (
     real c0 [1:3];
     real bit_cap [1:3][0:4];
     real amplitude [1:3][0:31];
+    real pull [1:3];
     real lo_gain [1:3];
     real deselected [1:3];
     real relax_tau [1:3];
@@ -73,6 +75,7 @@ module hopgen_model (
             lo_gain[band] = 0.2;
             deselected[band] = 0.97;
             relax_tau[band] = 2.0 * 10.0 / (2.0 * PI * carrier[band]);
+            pull[band] = 0.0;
         end
         driver_delay = 150e-12;
         gate_tau = 100e-12;
@@ -101,6 +104,7 @@ module hopgen_model (
                     "bit": if (index < 5) bit_cap[band][index] = value;
                            else $fatal(1, "hopgen_model: bit %0d does not exist", index);
                     "amplitude": amplitude[band][index] = value;
+                    "pull": pull[band] = value;
                     "lo_gain": lo_gain[band] = value;
                     "deselected": deselected[band] = value;
                     "relax_tau": relax_tau[band] = value;
@@ -131,7 +135,9 @@ module hopgen_model (
         total = c0[band];
         for (index = 0; index < 5; index = index + 1)
             if ((code >> index) & 1) total = total + bit_cap[band][index];
-        return (1.0 + shift[band]) / (2.0 * PI * $sqrt(inductance[band] * total));
+        // The tank's swing falls as bits and their switches' loss come in, and the frequency falls with it.
+        return (1.0 + shift[band]) * (1.0 - pull[band] * (amplitude[band][0] / amplitude[band][code] - 1.0))
+               / (2.0 * PI * $sqrt(inductance[band] * total));
     endfunction
 
     function automatic integer one_hot(input logic first, input logic second, input logic third);

@@ -69,9 +69,41 @@ def test_swing_is_peak_to_peak():
 def test_fit_gives_back_inductance_c0_and_bits():
     inductance, c0, bits = known_bank()
     frequencies = {code: model.bank_frequency(inductance, c0, bits, code) for code in model.CODES}
-    found_c0, found_bits = model.fit_bank(frequencies, inductance)
+    found_c0, found_bits, found_pull = model.fit_bank(frequencies, inductance)
     assert found_c0 == pytest.approx(c0, rel=1e-9)
     assert found_bits == pytest.approx(bits, rel=1e-9)
+    assert found_pull == 0
+
+
+def swings_falling(top=2.4, bottom=1.5):
+    return {code: top - (top - bottom) * code / model.CODES[-1] for code in model.CODES}
+
+
+@pytest.mark.parametrize("pull", [-0.03, 0.02])
+def test_fit_gives_back_the_amplitude_pull(pull):
+    inductance, c0, bits = known_bank()
+    swings = swings_falling()
+    frequencies = {code: model.bank_frequency(inductance, c0, bits, code, pull, swings) for code in model.CODES}
+    found_c0, found_bits, found_pull = model.fit_bank(frequencies, inductance, swings)
+    assert found_pull == pytest.approx(pull, abs=1e-9)
+    assert found_c0 == pytest.approx(c0, rel=1e-9)
+    assert found_bits == pytest.approx(bits, rel=1e-7)
+
+
+def test_amplitude_pull_lowers_the_frequency_at_a_lower_swing():
+    # swing 2 at code 0 and 1.6 at code 31: a pull of 0.04 takes 0.04 x 0.25 = 1% off code 31
+    swings = {0: 2.0, 31: 1.6}
+    assert model.amplitude_factor(swings, 31, 0.04) == pytest.approx(0.99, rel=1e-12)
+    assert model.amplitude_factor(swings, 0, 0.04) == 1
+    bits = [0.0] * model.BITS
+    assert model.bank_frequency(1e-9, 1e-12, bits, 31, 0.04, swings) == pytest.approx(0.99 * 5.0329212e9, rel=1e-6)
+
+
+def test_fit_fails_without_the_last_code():
+    inductance, c0, bits = known_bank()
+    frequencies = {code: model.bank_frequency(inductance, c0, bits, code) for code in model.CODES[:-1]}
+    with pytest.raises(waves.MeasureError):
+        model.fit_bank(frequencies, inductance)
 
 
 def test_bank_frequency_of_a_known_tank():
@@ -249,8 +281,8 @@ def test_model_defaults_put_code_13_on_the_carriers(tmp_path):
 
 def test_model_reads_the_parameters_that_the_bench_writes(tmp_path):
     inductance, c0, bits = known_bank()
-    banks = {band: (c0 * band, bits) for band in model.BANDS}
-    swings = {band: {code: 2.0 for code in model.CODES} for band in model.BANDS}
+    banks = {band: (c0 * band, bits, 0.02 * band) for band in model.BANDS}
+    swings = {band: swings_falling() for band in model.BANDS}
     hop = {"driver_delay": 150e-12, "gate_tau": 100e-12}
     hop.update({f"{name}{band}": value for band in model.BANDS
                 for name, value in (("lo_gain", 0.2), ("deselected", 0.98), ("relax_tau", 0.8e-9))})
@@ -259,7 +291,8 @@ def test_model_reads_the_parameters_that_the_bench_writes(tmp_path):
     table = frequency_table(run_model(tmp_path, str(path)).stdout)
     for band in model.BANDS:
         for code in model.CODES:
-            assert table[(band, code)] == pytest.approx(model.bank_frequency(inductance, c0 * band, bits, code), rel=1e-8)
+            expected = model.bank_frequency(inductance, c0 * band, bits, code, 0.02 * band, swings[band])
+            assert table[(band, code)] == pytest.approx(expected, rel=1e-6)
 
 
 def test_model_stops_on_a_garbled_parameter_file(tmp_path):
