@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before design work by reading and arithmetic, with the kit's model files at hand. Each
 finding below is a case that the plan failed as first written, its severity, the change that the plan took,
-and the test or run that covers it now. A case whose test waits for a part that is not built yet is listed in
-``signoff/pending`` under the part's key.
+and the test or run that covers it now.
 
 First review
 ------------
@@ -34,7 +33,7 @@ First review
      - Trim, model and calibration runs select the oscillator that they measure. Isolation reads each
        unselected oscillator at the frequency of its own tank in that dwell, with a Fourier sum at exactly
        that frequency.
-     - Rows function and isolation (top and iso benches). Row model_agreement waits for the model.
+     - Rows function and isolation (top and iso benches), and row model_agreement (model bench).
    * - 3
      - A fixed vbc of 0.9 V leaves 0.1 to 0.15 V on a 3 mA combiner tail, which then carries 75 to 84% of its
        current, and the swing at ff_cold falls to 0.27 to 0.30 V.
@@ -59,15 +58,14 @@ First review
        0.89% at tt and 0.93% with high caps.
      - medium
      - The carrier lands on code 13 at tt with a unit of 1.22%, and the reset code is 13.
-     - Rows bank_step and cal_spread (model bench), which wait for the model. The top bench's trim search
+     - Rows bank_step and cal_spread (model bench). The top bench's trim search
        prints the error at every code that it tries.
    * - 7
      - A recalibrate during an open count window lets the old window's handshake arrive after the restart, so
        its count is taken as the first result of the new run and every later decision is a step behind.
      - medium
      - A rising recal closes any open window and waits for its handshake before the FSM restarts.
-     - fsm bench cases with recal in a count window, in the neighbour count and in settling. They wait for
-       the logic.
+     - fsm bench cases with recal in a count window, in the neighbour count and in settling.
    * - 8
      - signoff's LVS refuses ideal elements, so estimated wire loads inside a drawn cell's schematic fail it.
      - medium
@@ -79,14 +77,14 @@ First review
        plain out-of-range test raises cal_fault on some runs.
      - low
      - cal_fault rises only when the end code's count misses the target by more than 1%.
-     - fsm bench case with the target just past code 0, which waits for the logic.
+     - fsm bench case with the target just past code 0.
    * - 10
      - A model hop made of driver delay and gate time constant alone settles in about 0.3 ns, four to five
        times faster than the tank amplitude recovers (2Q/w, 0.7 to 0.9 ns).
      - low
      - The model's hop adds a relaxation from the deselected to the selected amplitude, both taken from a
        short transistor run at that corner.
-     - Model bench, which waits for the model.
+     - Model bench, which prints the model's amplitude error 1 ns after a hop beside the transistors'.
 
 Second review
 -------------
@@ -113,8 +111,8 @@ Second review
      - No run drives the prescaler from the follower or turns it on with pre_en, so an inverted pre_en would
        pass every row while the FSM waits for ever on the chip.
      - medium
-     - The top bench raises pre_en after the hop sequence, waits the FSM's four settling cycles, and takes
-       32 times the div_out frequency as a carrier reading. A div_out that does not run reads as a 100%
+     - The top bench raises pre_en after the hop sequence, counts from two reference cycles later, sooner
+       than the FSM's first window, and takes 32 times the div_out frequency as a carrier reading. A div_out that does not run reads as a 100%
        carrier error.
      - Rows function_typical and function (top bench).
    * - 13
@@ -122,8 +120,7 @@ Second review
        the FSM with the old toggle unconsumed, so band 3's count of 544 is compared with band 1's 416.
      - medium
      - recal waits whenever a count is outstanding, open window or not, and discards that count.
-     - fsm bench cases with recal on each reference cycle between window close and result, which wait for
-       the logic.
+     - fsm bench cases with recal on each reference cycle between window close and result.
 
 Review of the first cut
 -----------------------

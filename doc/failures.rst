@@ -37,6 +37,29 @@ Output period error after a hop
    recovered through the 20 kohm bias resistors with a time constant near 1.5 ns. The chain's phase drifted
    with it. The bias resistors are now about 3 kohm, and the drift is gone within 1.5 ns.
 
+Bank steps above 1% at ss_hot
+   The model bench's sweep of every code gave a largest step of 1.03% at ss_hot (0.99% at tt), at codes 7
+   to 8, 15 to 16 and 23 to 24. Read from the one-hot codes, bits 0 and 1 added 6.9 and 17.5 fF against
+   9.7 and 19.3 for a binary bank. Each bank node carries about 20 fF of its bleed and park resistors
+   whatever the bit, which takes a larger share of a small bit's off state. Bits 0 to 3 now have wider
+   MIMs (4.05, 7.02, 13.47 and 26.63 um), and the largest step is 0.74% at ss_cold.
+
+Model at the edge of its agreement at ss_cold
+   Fitted to code 0 and the one-hot codes alone, the model ran up to 0.49% above the transistors at
+   ss_cold (0.46% at ss_hot, 0.08% at ff_cold), against the 0.5% limit, worst at the codes where several
+   large bits are on. The error follows the tank's swing. At 1.62 V the swing is set by the tail current
+   and falls by about a third from code 0 to code 31 as the bits' switches add their loss, and the
+   frequency falls with it, while at 1.98 V the swing stays near the supply. A sum of bit capacitances
+   carries none of this. The model now takes each oscillator's frequency down by pull (A(0) / A(code) - 1),
+   with its amplitude against code from the same runs and the pull fitted at code 31, and the worst error
+   is 0.17% (ss_hot).
+
+Period 1 ns after a hop over the stretch aim
+   After the combiner pairs were interdigitated, the capacitors split into units and the bank re-sized,
+   the worst period error 1 ns after a hop rose from 1.85% (at ss_hot) to 2.15% at ss_cold, against the
+   2% of the stretch row. The extraction after the layout changes holds about 5 fF more on each combiner
+   output. The cause was not isolated by a run, and the row, a stretch row, is left as it is.
+
 Buffer and bias
 ---------------
 

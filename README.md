@@ -18,53 +18,72 @@ coil2 ── lcvco2 ──► hopswitch2 ──┼──► combiner ──► f
 coil3 ── lcvco3 ──► hopswitch3 ──┘                     │
           ▲ code1..3        ▲ sel1..3, cal_sel1..3,    └──► prescaler (÷32) ──► div_out
           │                 │ cal_busy                                            │
-          └──────── hopcal (FSM and counter, not built yet) ◄── ref_clk ◄──────────┘
+          └──────── hopcal (FSM and counter) ◄── ref_clk, rst_n, recal ◄──────────┘
 ```
 
 ## Results
 
-Every figure below comes from one run of `make test` (`.ci/run`) on a clean clone at commit 8825d2a: the
-generator's configuration ended SIGNOFF OPEN, with exactly the nine model, logic and flow rows of the
-pending list failing, and the drawn core's and the crossed corners' configurations ended SIGNOFF PASS.
-The switches, the combiner and the follower are simulated from the extracted core (fingers merged, every
+The datasheet, `doc/datasheet.rst`, gives the pins, the operating conditions, how to use the IP, every
+row with its typical and worst figure, the phase noise estimate, the current of each block, the
+measurement definitions and the curves.
+
+Every figure below comes from one run of `make test` (`.ci/run`) on a clean clone at commit 09bb36b: the
+generator's, the drawn core's and the crossed corners' configurations all ended SIGNOFF PASS. The
+switches, the combiner and the follower are simulated from the extracted core (fingers merged, every
 capacitor kept); the oscillators, the bias and the prescaler are schematic transistors with estimated
 wire loads. The worst corner is named.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Carrier error after the trim search, whole circuit | at most 1.0% | 0.39% | ff_cold | extracted core |
-| Carrier error at tt alone | at most 1.0% | 0.036% | tt | extracted core |
-| Hop amplitude error 2 ns after the select edge | at most 10% | 0.45% | ss_hot | extracted core |
-| Hop period error 2 ns after the select edge | at most 2% | 0.40% | ss_hot | extracted core |
-| Hop amplitude error at 1 ns (stretch) | at most 10% | 2.95% | ss_hot | extracted core |
-| Hop period error at 1 ns (stretch) | at most 2% | 1.85% | ss_hot | extracted core |
-| Least output swing | at least 300 mV pp | 433 mV pp | ss_hot | extracted core |
-| Unselected carrier at the output | at most -25 dBc | -47.0 dBc | ss_cold | extracted core |
-| The same, 8 mismatch samples | at most -25 dBc | -51.3 dBc | tt | extracted core |
-| The same, against the stretch limit | at most -35 dBc | -47.0 dBc | ss_cold | extracted core |
-| Unselected carrier, core alone (core bench) | at most -25 dBc | -48.7 dBc | ss_hot | extracted core |
-| Oscillator amplitude change, selected against deselected | at most 5% | 2.04% | ff_cold | extracted core |
-| The same, 8 mismatch samples | at most 5% | 1.05% | tt | extracted core |
-| Oscillator start-up, code 31, 1 mV imbalance | at most 30 ns | 4.7 ns | ss_hot | schematic oscillators |
-| Switch gate time constant | at most 300 ps | 123 ps | ss_hot | extracted core |
-| Prescaler ratio, 3.0 to 4.94 GHz at 300 mV pp differential | 31.9 to 32.1 | 32 at all 24 points | every corner | schematic |
+| Carrier error after the trim search, whole circuit | at most 1.0% | 0.37% | ss_cold | extracted core |
+| Carrier error at tt alone | at most 1.0% | 0.26% | tt | extracted core |
+| Carrier error after calibration | at most 1.0% | 0.42% | ss_cold | model |
+| Carrier error before calibration, at code 13 (reported) | | 6.06% | ss_hot | extracted core |
+| Carrier drift over -40 to 85 C after calibration (reported) | | 0.39% | ss_hot | extracted core |
+| Calibration time from reset | at most 80 us | 72.3 us | tt, ss_cold, ss_hot | model |
+| Largest step between adjacent codes | at most 1.0% | 0.74% | ss_cold | extracted core |
+| Model against the transistors, every code | at most 0.5% | 0.49% | ss_cold | model |
+| Hop amplitude error 2 ns after the select edge | at most 10% | 0.50% | ss_hot | extracted core |
+| Hop period error 2 ns after the select edge | at most 2% | 0.24% | tt | extracted core |
+| Hop amplitude error at 1 ns (stretch) | at most 10% | 2.53% | tt | extracted core |
+| Hop period error at 1 ns (stretch, missed) | at most 2% | 2.15% | ss_cold | extracted core |
+| Least output swing | at least 300 mV pp | 420 mV pp | ss_hot | extracted core |
+| Unselected carrier at the output | at most -25 dBc | -46.7 dBc | ss_cold | extracted core |
+| The same, 8 mismatch samples | at most -25 dBc | -51.0 dBc | tt | extracted core |
+| The same, against the stretch limit | at most -35 dBc | -46.7 dBc | ss_cold | extracted core |
+| Unselected carrier, core alone (core bench) | at most -25 dBc | -48.5 dBc | ss_hot | extracted core |
+| Oscillator amplitude change, selected against deselected | at most 5% | 2.28% | ss_hot | extracted core |
+| The same, 8 mismatch samples | at most 5% | 1.22% | tt | extracted core |
+| Oscillator start-up, code 31, 1 mV imbalance | at most 30 ns | 4.8 ns | ss_hot | schematic oscillators |
+| Switch gate time constant | at most 300 ps | 123 ps | ss_cold | extracted core |
+| Prescaler ratio, 3.0 to 4.94 GHz at 300 mV pp differential | 31.9 to 32.1 | 32.00 at all 24 points | every corner | schematic |
 | Power with the prescaler off | at most 60 mW | 39.4 mW | tt | extracted core |
-| Worst voltage across two terminals of a device on a tank, bank, tap or lo node (the project's row) | at most 1.95 V | 1.86 V | ff_cold | extracted core |
+| Failed checks of the calibration bench | 0 | 0 | | RTL around the model |
+| Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
+| hopcal setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 1.64 ns and 0.10 ns | | routed on sky130hd |
+| hopcal routing and antenna violations | 0 | 0 | | routed on sky130hd |
+| Worst voltage across two terminals of a device on a tank, bank, tap or lo node (the project's row) | at most 1.95 V | 1.87 V | ff_cold | extracted core |
+
+The one miss is a stretch row, which gates nothing: the period 1 ns after a hop is 2.15% off at ss_cold,
+against the 2% aimed for. The model agrees with the transistors to 0.49% at ss_cold, close to its 0.5%
+limit. The model takes its bits from the one-hot codes, and the transistors run lower than the sum of
+the bits when several large bits are on, by up to 0.49% at code 31 (a fit of all 32 codes at once
+would leave 0.19%). At 1.98 V the same error is 0.08%.
 
 The crossed configuration held the prescaler's ratio and tail headroom at all nine crossings and the
-device voltages at the four 1.98 V ones, and passed. The swing reaches the 400 mV pp that was aimed for
-at every locked corner (433 to 517 mV pp). At the crossing ss, 1.62 V, 85 C with low resistors the whole
-generator gave 348 mV pp, and the core bench, whose drive is the least tank swing of its supply and
-temperature at code 13, gave 277 mV pp (`doc/crossed_corners.rst`, made by `make crossed` at commit
-b103b74, with 2 ps time steps in place of the 3 ps of CI).
+device voltages at the four 1.98 V ones, and passed. The crossed record, `doc/crossed_corners.rst`, was
+made by `make crossed` at commit b103b74, before the combiner pairs were interdigitated, the capacitors
+split into units and the bank re-sized, with 2 ps time steps in place of the 3 ps of CI. At the crossing
+ss, 1.62 V, 85 C with low resistors the whole generator gave 348 mV pp there, and the core bench, whose
+drive is the least tank swing of its supply and temperature at code 13, gave 277 mV pp.
 
-The calibration rows (model), the logic rows and the flow rows have no bench yet and stand on the pending
-list, with the second circuit fault, the logic fault and the datasheet. Both planted faults that exist are
-caught by that run: the input shunt M3 entered with one finger in place of four (in the schematic and the
-layout script alike) fails amplitude_change, and the output shunt's gate wired to the M3 gate track in the
-layout script fails LVS.
+All four planted faults are caught by that run. The input shunt M3 entered with one finger in place of four
+(in the schematic and the layout script alike) fails amplitude_change. The output shunt's gate wired to
+the M3 gate track in the layout script fails LVS. Bank bit 4's capacitors drawn at bit 3's width fail
+bank_step (4.9% at tt). A search step that keeps a bit in the wrong direction fails the calibration
+bench.
 
-The trim search of the same run found codes 13 at tt, 5 at ss_cold, 4 at ss_hot and 23 at ff_cold, each the
+The trim search of the same run found codes 12 at tt, 4 at ss_cold and ss_hot and 23 at ff_cold, each the
 same for all three oscillators.
 The operating point of every current source at every corner is in `doc/operating_point.rst` (schematic).
 Two plan figures are missed there: M1's overdrive at the peak of its channel is 0.13 V at ss_cold against
@@ -75,8 +94,28 @@ affected.
 
 ![Output spectrum with band 1 selected](doc/spectrum.png)
 
-The two plots are drawn by `scripts/plots.py` (`make plots`) from the top and iso benches at tt, with the
-core from its extraction, at commit b7b3303 (2 ps steps).
+The plots are drawn by `scripts/plots.py` (`make plots`) from the top and iso benches at tt and the model
+bench at tt, ss_hot and ff_cold, with the core from its extraction. The datasheet holds the others.
+
+## The model and the calibration logic
+
+`model/hopgen_model.sv` is a real-number model for Icarus. Each oscillator runs at
+f = (1 - pull (A(0) / A(code) - 1)) / (2 pi sqrt(L (C0 + the bit capacitances that the code switches
+in))), with A its amplitude against code, and a hop hands lo to the new band after the driver delay and
+the gate's time constant, then relaxes its amplitude with 2Q/w from the deselected to the selected
+value. The pull carries the fall of frequency with the tank's swing as bits and their switches' loss come
+in. The model bench (`benches/model.py`) runs the three oscillators selected side by side at every code,
+at the same corner, fits C0 to code 0, the bits to the one-hot codes and the pull to code 31, compares
+the model with every code, and then lets the calibration logic calibrate the model from reset.
+
+`logic/hopcal.sv` is the calibration FSM on ref_clk with a 10-bit counter on div_out, a two-flop
+synchroniser for the count window and a toggle handshake for the result. Its bench (`benches/fsm_tb.sv`,
+run by `benches/fsm.py`) checks it around the model with targets at code 0, just past code 0, at code
+31, between codes and beyond the range for every band, and with recal raised in a count window, in the
+neighbour count, in settling and on each cycle between a window's close and its result. The reset test
+(`benches/reset_tb.sv`) fails on any unknown output. `benches/flow.py` takes hopcal through the stock
+OpenROAD flow on sky130hd (`flow/`) and times the routed design at the slow and fast corners with a 5%
+derate, with ref_clk at 15.15 ns and div_out at 6.0 ns. It has 641 cells on a 130 um square die.
 
 ## The drawn core
 
@@ -119,7 +158,8 @@ bench is the whole generator, which is too long for CI at a crossing, so it is r
 
 ## Running it
 
-The project needs the sky130A PDK under `$PDK_ROOT`, ngspice 45, Magic, Netgen, Python 3 and `signoff`,
+The project needs the sky130A PDK under `$PDK_ROOT`, ngspice 45, Magic, Netgen, Icarus Verilog, Yosys,
+OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3 and `signoff`,
 the project's sign-off command, which is installed on the design machines. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list (`signoff/pending`).
@@ -130,8 +170,8 @@ pending list.
 
     make setup test
 
-That run took 22 minutes 42 seconds on this machine's 8 cores and 142.6 CPU-minutes (user and system
-time of `time bash .ci/run`), so a machine with 2 cores needs about 75 minutes.
+The run at commit 09bb36b took 21 minutes 17 seconds on this machine's 8 cores and 131.0 CPU-minutes
+(user and system time of `time bash .ci/run`), so a machine with 2 cores needs about 66 minutes.
 
 | Target | What it does |
 |---|---|
@@ -139,16 +179,20 @@ time of `time bash .ci/run`), so a machine with 2 cores needs about 75 minutes.
 | `make layout`, `make extract` | the drawn core into `build/layout`, and its merged extraction into `build/extracted` |
 | `make crossed` | each block's shortest bench at the crossed corners, into `doc/crossed_corners.rst` |
 | `make op` | the operating point of every current source at every corner, into `doc/operating_point.rst` |
-| `make plots` | `doc/hop.png`, `doc/spectrum.png` and `doc/hopcore.png` |
+| `make plots` | the datasheet's curves: `doc/hop.png`, `doc/spectrum.png`, `doc/frequency_code.png`, `doc/calibration.png` and `doc/hopcore.png` |
+| `make noise` | the phase noise estimate of the three oscillators at every corner |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | circuits | one block a file, hand-written SPICE; `hopcore.spice` is the drawn core, `hopgen.spice` wires the generator |
+| logic | the calibration logic, `hopcal.sv` |
+| model | the real-number model, `hopgen_model.sv` |
+| flow | the OpenROAD flow settings and timing scripts for hopcal |
 | layout | the Magic script that draws the core |
-| benches | ngspice decks and the Python measurements that the benches run |
+| benches | ngspice decks, the logic and model testbenches, and the Python measurements that the benches run |
 | signoff | the signoff configurations, the locked limits and the pending list |
 | tests | tests of the measurements and scripts, with their inputs in `tests/cases` and the planted faults in `tests/faults` |
 | scripts | finger merging, and the generators of committed tables and pictures |
-| doc | design review, failures, operating point, crossed corners, pictures |
+| doc | datasheet, design review, failures, operating point, crossed corners, pictures |
