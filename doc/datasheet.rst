@@ -154,7 +154,7 @@ the carrier.
 Electrical characteristics
 --------------------------
 
-Every row of the specification, from one `make test` (CI) run on a clean clone of commit 09bb36b. The
+Every row of the specification, from one ``make test`` (CI) run on a clean clone of commit e9ca5d2. The
 worst figure is over the four corners of the specification (tt, ss_cold: ss at 1.62 V and -40 C with
 high resistors and caps, ss_hot: the same at 85 C, ff_cold: ff at 1.98 V and -40 C with low resistors
 and caps), with 8 fixed-seed mismatch samples at tt where a row asks for them. The typical figure is
@@ -178,7 +178,7 @@ drawn core's extraction and the rest from schematic transistors; model means the
      - extracted core
    * - Carrier error after calibration
      - 1.0% max
-     - 0.39%
+     - 0.17%
      - 0.42%
      - ss_cold
      - model
@@ -198,7 +198,7 @@ drawn core's extraction and the rest from schematic transistors; model means the
      - 80 us max
      - 72.3 us
      - 72.3 us
-     - tt
+     - every corner
      - model
    * - Largest step between adjacent codes
      - 1.0% max
@@ -208,9 +208,9 @@ drawn core's extraction and the rest from schematic transistors; model means the
      - extracted core
    * - Model frequency against the transistors, every code
      - 0.5% max
-     - 0.37%
-     - 0.49%
-     - ss_cold
+     - 0.05%
+     - 0.17%
+     - ss_hot
      - model
    * - Hop amplitude error 2 ns after the select edge
      - 10% max
@@ -328,11 +328,11 @@ drawn core's extraction and the rest from schematic transistors; model means the
      - routed on sky130hd
 
 The trim search of that run found code 12 at tt, 4 at ss_cold and ss_hot, and 23 at ff_cold for all
-three oscillators, and the calibration of the model found 13, 12 and 12 at tt, 4 at ss_cold and ss_hot,
-and 23 at ff_cold. The prescaler divides from 3.0 to 4.94 GHz also at nine crossings that no corner
+three oscillators, and the calibration of the model found 12 at tt for all three, 5, 4 and 4 at
+ss_cold, 4 at ss_hot and 23 at ff_cold. The prescaler divides from 3.0 to 4.94 GHz also at nine crossings that no corner
 holds (ss and ff at the other end of supply and temperature, each process with the opposite resistor
 and cap corner, sf and fs at both ends), and no device exceeds 1.95 V at the four 1.98 V crossings
-(`doc/crossed_corners.rst`).
+(``doc/crossed_corners.rst``).
 
 Phase noise
 -----------
@@ -344,7 +344,7 @@ expression with the tank's running frequency and swing and the coil's Q of 10. T
 balanced point is more than it gives while switching, so the estimate errs high.
 
 Estimated single-sideband phase noise at 1 MHz offset, at code 13 with all three oscillators selected
-(`make noise`, the noise bench, extracted core with schematic oscillators):
+(``make noise``, the noise bench, extracted core with schematic oscillators):
 
 .. list-table::
    :header-rows: 1
@@ -378,7 +378,7 @@ Estimated single-sideband phase noise at 1 MHz offset, at code 13 with all three
 Current of each block
 ---------------------
 
-At tt, from the operating-point run (`make op`, schematic transistors, `doc/operating_point.rst`), and the
+At tt, from the operating-point run (``make op``, schematic transistors, ``doc/operating_point.rst``), and the
 prescaler from its bench in the CI run.
 
 .. list-table::
@@ -482,6 +482,6 @@ Curves
 
    The drawn core: three switches over their combiner columns, the loads and the follower at the right.
 
-The curves are drawn by `scripts/plots.py` (`make plots`) from `signoff sim` runs of the top and iso
+The curves are drawn by ``scripts/plots.py`` (``make plots``) from ``signoff sim`` runs of the top and iso
 benches at tt and of the model bench at tt, ss_hot and ff_cold, with the sources of commit 2126999, and
-the layout picture by `scripts/layout_png.py` from `make layout`.
+the layout picture by ``scripts/layout_png.py`` from ``make layout``.

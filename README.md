@@ -27,7 +27,7 @@ The datasheet, `doc/datasheet.rst`, gives the pins, the operating conditions, ho
 row with its typical and worst figure, the phase noise estimate, the current of each block, the
 measurement definitions and the curves.
 
-Every figure below comes from one run of `make test` (`.ci/run`) on a clean clone at commit 09bb36b: the
+Every figure below comes from one run of `make test` (`.ci/run`) on a clean clone at commit e9ca5d2: the
 generator's, the drawn core's and the crossed corners' configurations all ended SIGNOFF PASS. The
 switches, the combiner and the follower are simulated from the extracted core (fingers merged, every
 capacitor kept); the oscillators, the bias and the prescaler are schematic transistors with estimated
@@ -40,9 +40,9 @@ wire loads. The worst corner is named.
 | Carrier error after calibration | at most 1.0% | 0.42% | ss_cold | model |
 | Carrier error before calibration, at code 13 (reported) | | 6.06% | ss_hot | extracted core |
 | Carrier drift over -40 to 85 C after calibration (reported) | | 0.39% | ss_hot | extracted core |
-| Calibration time from reset | at most 80 us | 72.3 us | tt, ss_cold, ss_hot | model |
+| Calibration time from reset | at most 80 us | 72.3 us | every corner | model |
 | Largest step between adjacent codes | at most 1.0% | 0.74% | ss_cold | extracted core |
-| Model against the transistors, every code | at most 0.5% | 0.49% | ss_cold | model |
+| Model against the transistors, every code | at most 0.5% | 0.17% | ss_hot | model |
 | Hop amplitude error 2 ns after the select edge | at most 10% | 0.50% | ss_hot | extracted core |
 | Hop period error 2 ns after the select edge | at most 2% | 0.24% | tt | extracted core |
 | Hop amplitude error at 1 ns (stretch) | at most 10% | 2.53% | tt | extracted core |
@@ -65,10 +65,10 @@ wire loads. The worst corner is named.
 | Worst voltage across two terminals of a device on a tank, bank, tap or lo node (the project's row) | at most 1.95 V | 1.87 V | ff_cold | extracted core |
 
 The one miss is a stretch row, which gates nothing: the period 1 ns after a hop is 2.15% off at ss_cold,
-against the 2% aimed for. The model agrees with the transistors to 0.49% at ss_cold, close to its 0.5%
-limit. The model takes its bits from the one-hot codes, and the transistors run lower than the sum of
-the bits when several large bits are on, by up to 0.49% at code 31 (a fit of all 32 codes at once
-would leave 0.19%). At 1.98 V the same error is 0.08%.
+against the 2% aimed for. A sum of bit capacitances alone left the model 0.49% from the transistors at
+ss_cold, because at 1.62 V the frequency falls with the tank's swing as the bits' switches add their
+loss. The model now carries that with a pull fitted at code 31, and agrees to 0.17%
+(`doc/failures.rst`).
 
 The crossed configuration held the prescaler's ratio and tail headroom at all nine crossings and the
 device voltages at the four 1.98 V ones, and passed. The crossed record, `doc/crossed_corners.rst`, was
@@ -170,7 +170,7 @@ pending list.
 
     make setup test
 
-The run at commit 09bb36b took 21 minutes 17 seconds on this machine's 8 cores and 131.0 CPU-minutes
+The run at commit e9ca5d2 took 22 minutes 10 seconds on this machine's 8 cores and 131.8 CPU-minutes
 (user and system time of `time bash .ci/run`), so a machine with 2 cores needs about 66 minutes.
 
 | Target | What it does |
