@@ -82,16 +82,15 @@ def netlist(title, environment, selects, codes, kicks, quad=False):
     vdd = float(environment["SIGNOFF_VDD"])
     for band in BANDS:
         bits = " ".join(f"code{band}_{bit}" for bit in range(BITS))
-        deck.add(f"xvco{band} vdd 0 tank{band}_p tank{band}_n nb_vco {bits} lcvco")
+        deck.add(f"xvco{band} vdd 0 tank{band}_p tank{band}_n vtail{band} nb_vco {bits} lcvco")
         for bit in range(BITS):
             deck.add(f"vb{band}{bit} b{band}{bit} 0 {vdd * (codes[band] >> bit & 1):g}",
                      f"rc{band}{bit} b{band}{bit} code{band}_{bit} 1k")
         deck.add(f"ikick{band} tank{band}_n tank{band}_p pwl(0 {kicks[band]:.6g} 1p 0)")
     deck.add("xcore vdd 0 feed1_p feed1_n feed2_p feed2_n feed3_p feed3_n sel1 sel2 sel3 cal_sel1 cal_sel2 cal_sel3",
              "+ cal_busy vbs vbc nb_buf lo_p lo_n hopcore",
-             "xwires tank1_p tank1_n tank2_p tank2_n tank3_p tank3_n feed1_p feed1_n feed2_p feed2_n feed3_p feed3_n",
-             "+ 0 feed_wires",
-             "cwlp lo_p 0 15f", "cwln lo_n 0 15f")
+             "xloads tank1_p tank1_n tank2_p tank2_n tank3_p tank3_n feed1_p feed1_n feed2_p feed2_n feed3_p feed3_n",
+             "+ lo_p lo_n vbs vtail1 vtail2 vtail3 vdd 0 port_loads")
     if quad:
         deck.add("vmix vmix 0 {vdd}", "xmix vmix 0 lo_p lo_n mixer_quad")
     for band in BANDS:

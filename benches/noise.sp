@@ -17,15 +17,13 @@ vset set 0 {vdd}
 xcoil1 p1 n1 vdd coil l=2.64n f0=3.432g q=10
 xcoil2 p2 n2 vdd coil l=1.996n f0=3.96g q=10
 xcoil3 p3 n3 vdd coil l=1.56n f0=4.488g q=10
-xvco1 vdd 0 p1 n1 nb_vco set 0 set set 0 lcvco
-xvco2 vdd 0 p2 n2 nb_vco set 0 set set 0 lcvco
-xvco3 vdd 0 p3 n3 nb_vco set 0 set set 0 lcvco
-xwires p1 n1 p2 n2 p3 n3 feed1_p feed1_n feed2_p feed2_n feed3_p feed3_n
-+ 0 feed_wires
+xvco1 vdd 0 p1 n1 vtail1 nb_vco set 0 set set 0 lcvco
+xvco2 vdd 0 p2 n2 vtail2 nb_vco set 0 set set 0 lcvco
+xvco3 vdd 0 p3 n3 vtail3 nb_vco set 0 set set 0 lcvco
+xloads p1 n1 p2 n2 p3 n3 feed1_p feed1_n feed2_p feed2_n feed3_p feed3_n
++ lo_p lo_n vbs vtail1 vtail2 vtail3 vdd 0 port_loads
 xcore vdd 0 feed1_p feed1_n feed2_p feed2_n feed3_p feed3_n set set set 0 0 0 0 vbs vbc nb_buf lo_p lo_n
 + hopcore
-cwlp lo_p 0 15f
-cwln lo_n 0 15f
 xmix vdd 0 lo_p lo_n mixer_quad
 
 .ic v(p1)={vdd+0.2} v(n1)={vdd-0.2} v(p2)={vdd+0.2} v(n2)={vdd-0.2}

@@ -17,20 +17,18 @@ xbias vdd 0 ibias nb_vco nb_buf nb_pre vbs vbc bias
 xcoil1 tank1_p tank1_n vdd_osc1 coil l=2.64n f0=3.432g q=10
 xcoil2 tank2_p tank2_n vdd_osc2 coil l=1.996n f0=3.96g q=10
 xcoil3 tank3_p tank3_n vdd_osc3 coil l=1.56n f0=4.488g q=10
-xvco1 vdd 0 tank1_p tank1_n nb_vco code1_0 code1_1 code1_2 code1_3 code1_4 lcvco
-xvco2 vdd 0 tank2_p tank2_n nb_vco code2_0 code2_1 code2_2 code2_3 code2_4 lcvco
-xvco3 vdd 0 tank3_p tank3_n nb_vco code3_0 code3_1 code3_2 code3_3 code3_4 lcvco
+xvco1 vdd 0 tank1_p tank1_n vtail1 nb_vco code1_0 code1_1 code1_2 code1_3 code1_4 lcvco
+xvco2 vdd 0 tank2_p tank2_n vtail2 nb_vco code2_0 code2_1 code2_2 code2_3 code2_4 lcvco
+xvco3 vdd 0 tank3_p tank3_n vtail3 nb_vco code3_0 code3_1 code3_2 code3_3 code3_4 lcvco
 
 * the core, which loads them
 xcore vdd 0 feed1_p feed1_n feed2_p feed2_n feed3_p feed3_n sel1 sel2 sel3 cal_sel1 cal_sel2 cal_sel3
 + cal_busy vbs vbc nb_buf lo_p lo_n hopcore
 xmix vmix 0 lo_p lo_n mixer_quad
 
-* estimated wire loads on the core's outer ports, as in the generator's netlist
-xwires tank1_p tank1_n tank2_p tank2_n tank3_p tank3_n feed1_p feed1_n feed2_p feed2_n feed3_p feed3_n
-+ 0 feed_wires
-cwlp lo_p 0 15f
-cwln lo_n 0 15f
+* wire loads and well junctions, as in the generator's netlist
+xloads tank1_p tank1_n tank2_p tank2_n tank3_p tank3_n feed1_p feed1_n feed2_p feed2_n feed3_p feed3_n
++ lo_p lo_n vbs vtail1 vtail2 vtail3 vdd 0 port_loads
 
 * hop = 0 for the start-up run, 1 for the hop sequence
 .param hop = 0

@@ -1,6 +1,6 @@
 * lcvco: cross-coupled LC oscillator with a 5-bit switched MIM bank
 
-.subckt lcvco vdd vss tank_p tank_n nb_vco b0 b1 b2 b3 b4
+.subckt lcvco vdd vss tank_p tank_n tail nb_vco b0 b1 b2 b3 b4
 
 * cross-coupled pair
 * 48 um for start-up in about 5 ns at ss_hot (band 3, code 31)

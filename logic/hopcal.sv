@@ -3,8 +3,9 @@
 // keeping a bit while the count of div_out edges over 256 ref_clk cycles is still at or above the
 // band's target (code 0 is the highest frequency). The code next to the last trial is counted as
 // well, the nearer of the two is kept, and cal_fault is raised if it misses its target by more than 1%.
-// The counter runs on div_out behind a two-flop window synchroniser and reports back through a toggle
-// handshake, and a recal waits for any count still in flight before the restart.
+// The counter runs on div_out and is cleared from ref_clk before every window, so a count that comes
+// back late or never can't pass for a later one. A result missing 64 cycles after its window closed
+// leaves the band at its reset code, raises cal_fault and moves on to the next band.
 
 `timescale 1ps/1fs
 module hopcal (
@@ -28,6 +29,7 @@ module hopcal (
     localparam logic [7:0] WAKE_CYCLES = 8'd16;
     localparam logic [7:0] SETTLE_CYCLES = 8'd4;
     localparam logic [7:0] WINDOW_CYCLES = 8'd255;  // one less than the 256 cycles of the window
+    localparam logic [7:0] WATCHDOG_CYCLES = 8'd64;
 
     typedef enum logic [2:0] {
         LAUNCH,
@@ -35,7 +37,6 @@ module hopcal (
         SETTLE,
         COUNT,
         RESULT,
-        DRAIN,
         FINISHED
     } state_t;
 
@@ -53,49 +54,49 @@ module hopcal (
     end
 
     // count on div_out
-    // These flops take rst_n unsynchronised. While the window is shut each of them holds its reset
-    // value, so the release is harmless whenever it meets a div_out edge.
+    // The clear is asynchronous because div_out may have stopped, and it comes from one ref_clk flop,
+    // so it is free of glitches. It is released a cycle before the window opens, while every flop
+    // here holds its reset value, so the release is harmless whenever it meets a div_out edge.
+    logic       counter_run_n;
     logic       window;
     logic       window_meta, window_sync, window_last;
     logic [9:0] count;
-    logic       count_toggle;
+    logic       count_done;
 
-    always_ff @(posedge div_out or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge div_out or negedge counter_run_n) begin
+        if (!counter_run_n) begin
             window_meta <= 1'b0;
             window_sync <= 1'b0;
             window_last <= 1'b0;
             count <= '0;
-            count_toggle <= 1'b0;
+            count_done <= 1'b0;
         end else begin
             window_meta <= window;
             window_sync <= window_meta;
             window_last <= window_sync;
 
             if (window_sync)
-                count <= window_last ? count + 10'd1 : 10'd1;
+                count <= count + 10'd1;
 
             if (window_last && !window_sync)
-                count_toggle <= ~count_toggle;
+                count_done <= 1'b1;
         end
     end
 
     // handshake and recal into ref_clk
-    logic toggle_meta, toggle_sync, toggle_last;
+    logic done_meta, done_sync;
     logic recal_meta, recal_sync, recal_last;
 
     always_ff @(posedge ref_clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
-            toggle_meta <= 1'b0;
-            toggle_sync <= 1'b0;
-            toggle_last <= 1'b0;
+            done_meta <= 1'b0;
+            done_sync <= 1'b0;
             recal_meta <= 1'b0;
             recal_sync <= 1'b0;
             recal_last <= 1'b0;
         end else begin
-            toggle_meta <= count_toggle;
-            toggle_sync <= toggle_meta;
-            toggle_last <= toggle_sync;
+            done_meta <= count_done;
+            done_sync <= done_meta;
             recal_meta <= recal;
             recal_sync <= recal_meta;
             recal_last <= recal_sync;
@@ -103,9 +104,9 @@ module hopcal (
     end
 
     // count crosses into ref_clk unsynchronised. It has been still for two ref_clk cycles when the
-    // handshake arrives, and holds until the next window opens.
+    // handshake arrives, and holds until the FSM clears the counter on taking it.
     logic arrived, recal_rise;
-    assign arrived = toggle_sync ^ toggle_last;
+    assign arrived = done_sync;
     assign recal_rise = recal_sync && !recal_last;
 
     // band targets and fault margins
@@ -135,21 +136,21 @@ module hopcal (
     logic [4:0] trial;
     logic [4:0] step;
     logic       neighbour;
-    logic       pending;
-    logic       restart;
     logic [4:0] first_code;
     logic [9:0] first_count;
     logic       keep;
     logic       take_neighbour;
+    logic       missed;
     logic [4:0] end_code;
-    logic [9:0] end_count;
     logic [4:0] next_trial;
 
-    assign restart = ((recal_rise || state == LAUNCH) && !(pending && !arrived)) || (state == DRAIN && arrived);
     assign keep = count >= target;
     assign take_neighbour = distance(count, target) < distance(first_count, target);
     assign end_code = take_neighbour ? trial : first_code;
-    assign end_count = take_neighbour ? count : first_count;
+
+    // The kept code is the nearer of the two, so it misses only when both do. Comparing both at once
+    // keeps the chosen count off the path to cal_fault.
+    assign missed = distance(count, target) > margin && distance(first_count, target) > margin;
 
     always_comb begin
         if (step == 5'b00001)
@@ -168,6 +169,24 @@ module hopcal (
             code1 <= value;
     endtask
 
+    // on to the next band, or done after band 3
+    task automatic next_band;
+        trial <= 5'b10000;
+        step <= 5'b10000;
+        neighbour <= 1'b0;
+        if (cal_sel3) begin
+            {cal_sel3, cal_sel2, cal_sel1} <= 3'b000;
+            cal_busy <= 1'b0;
+            cal_done <= 1'b1;
+            pre_en <= 1'b0;
+            state <= FINISHED;
+        end else begin
+            {cal_sel3, cal_sel2, cal_sel1} <= {cal_sel2, cal_sel1, 1'b0};
+            timer <= '0;
+            state <= WAKE;
+        end
+    endtask
+
     always_ff @(posedge ref_clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
             state <= LAUNCH;
@@ -175,10 +194,10 @@ module hopcal (
             trial <= 5'b10000;
             step <= 5'b10000;
             neighbour <= 1'b0;
-            pending <= 1'b0;
             first_code <= '0;
             first_count <= '0;
             window <= 1'b0;
+            counter_run_n <= 1'b0;
             code1 <= RESET_CODE;
             code2 <= RESET_CODE;
             code3 <= RESET_CODE;
@@ -187,98 +206,83 @@ module hopcal (
             cal_done <= 1'b0;
             cal_fault <= 1'b0;
             pre_en <= 1'b0;
+        end else if (recal_rise || state == LAUNCH) begin
+            // A count in flight is dropped with the counter's clear, so the restart need not wait for it.
+            window <= 1'b0;
+            counter_run_n <= 1'b0;
+            trial <= 5'b10000;
+            step <= 5'b10000;
+            neighbour <= 1'b0;
+            {cal_sel3, cal_sel2, cal_sel1} <= 3'b001;
+            cal_busy <= 1'b1;
+            cal_done <= 1'b0;
+            cal_fault <= 1'b0;
+            pre_en <= 1'b1;
+            timer <= WAKE_CYCLES - 8'd1;
+            state <= WAKE;
         end else begin
-            if (arrived)
-                pending <= 1'b0;
+            case (state)
+                WAKE:
+                    if (timer == '0) begin
+                        set_code(trial);
+                        timer <= SETTLE_CYCLES - 8'd1;
+                        state <= SETTLE;
+                    end else begin
+                        timer <= timer - 8'd1;
+                    end
 
-            if (restart) begin
-                window <= 1'b0;
-                trial <= 5'b10000;
-                step <= 5'b10000;
-                neighbour <= 1'b0;
-                {cal_sel3, cal_sel2, cal_sel1} <= 3'b001;
-                cal_busy <= 1'b1;
-                cal_done <= 1'b0;
-                cal_fault <= 1'b0;
-                pre_en <= 1'b1;
-                timer <= WAKE_CYCLES - 8'd1;
-                state <= WAKE;
-            end else if (recal_rise) begin
-                // A count still on its way is drained before the restart, so it is never taken as
-                // a result of the new run. The band and code stay put meanwhile, so div_out does
-                // not hop while its flops are busy.
-                window <= 1'b0;
-                cal_busy <= 1'b1;
-                cal_done <= 1'b0;
-                cal_fault <= 1'b0;
-                pre_en <= 1'b1;
-                state <= DRAIN;
-            end else begin
-                case (state)
-                    WAKE:
-                        if (timer == '0) begin
-                            set_code(trial);
-                            timer <= SETTLE_CYCLES - 8'd1;
-                            state <= SETTLE;
-                        end else begin
-                            timer <= timer - 8'd1;
-                        end
+                SETTLE:
+                    if (timer == '0) begin
+                        window <= 1'b1;
+                        timer <= WINDOW_CYCLES;
+                        state <= COUNT;
+                    end else begin
+                        if (timer == 8'd1)
+                            counter_run_n <= 1'b1;
+                        timer <= timer - 8'd1;
+                    end
 
-                    SETTLE:
-                        if (timer == '0) begin
-                            window <= 1'b1;
-                            pending <= 1'b1;
-                            timer <= WINDOW_CYCLES;
-                            state <= COUNT;
-                        end else begin
-                            timer <= timer - 8'd1;
-                        end
+                COUNT:
+                    if (timer == '0) begin
+                        window <= 1'b0;
+                        timer <= WATCHDOG_CYCLES - 8'd1;
+                        state <= RESULT;
+                    end else begin
+                        timer <= timer - 8'd1;
+                    end
 
-                    COUNT:
-                        if (timer == '0) begin
-                            window <= 1'b0;
-                            state <= RESULT;
-                        end else begin
-                            timer <= timer - 8'd1;
-                        end
-
-                    RESULT:
-                        if (arrived) begin
-                            timer <= SETTLE_CYCLES - 8'd1;
-                            state <= SETTLE;
-                            if (!neighbour) begin
-                                if (step == 5'b00001) begin
-                                    first_code <= trial;
-                                    first_count <= count;
-                                    neighbour <= 1'b1;
-                                end
-                                trial <= next_trial;
-                                step <= step >> 1;
-                                set_code(next_trial);
-                            end else begin
-                                set_code(end_code);
-                                if (distance(end_count, target) > margin)
-                                    cal_fault <= 1'b1;
-                                trial <= 5'b10000;
-                                step <= 5'b10000;
-                                neighbour <= 1'b0;
-                                if (cal_sel3) begin
-                                    {cal_sel3, cal_sel2, cal_sel1} <= 3'b000;
-                                    cal_busy <= 1'b0;
-                                    cal_done <= 1'b1;
-                                    pre_en <= 1'b0;
-                                    state <= FINISHED;
-                                end else begin
-                                    {cal_sel3, cal_sel2, cal_sel1} <= {cal_sel2, cal_sel1, 1'b0};
-                                    state <= WAKE;
-                                    timer <= '0;
-                                end
+                RESULT:
+                    if (arrived) begin
+                        counter_run_n <= 1'b0;
+                        if (!neighbour) begin
+                            if (step == 5'b00001) begin
+                                first_code <= trial;
+                                first_count <= count;
+                                neighbour <= 1'b1;
                             end
+                            trial <= next_trial;
+                            step <= step >> 1;
+                            set_code(next_trial);
+                            timer <= SETTLE_CYCLES - 8'd1;
+                            state <= SETTLE;
+                        end else begin
+                            set_code(end_code);
+                            if (missed)
+                                cal_fault <= 1'b1;
+                            next_band();
                         end
+                    end else if (timer == '0) begin
+                        // result missing: the prescaler stopped or never started
+                        counter_run_n <= 1'b0;
+                        set_code(RESET_CODE);
+                        cal_fault <= 1'b1;
+                        next_band();
+                    end else begin
+                        timer <= timer - 8'd1;
+                    end
 
-                    default: ;
-                endcase
-            end
+                default: ;
+            endcase
         end
     end
 
