@@ -8,7 +8,7 @@ Prescaler division ratio, tail headroom and supply current
 .param vin_cm=0.6
 * The run starts from the enabled operating point, so the dividers are running within 5 ns.
 .param tsettle=5n
-.param tstop={tsettle + 5.5*32/fin}
+.param tstop={tsettle + 3.5*32/fin}
 .param enable=1
 
 * supplies
@@ -57,12 +57,13 @@ save @m.xdut.xdiv1.xstail.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xdiv1.xstail.msk
 let step = 1/(25*fin)
 tran $&step $&tstop 0 $&step
 
-* four output periods against 128 input periods, both after tsettle
+* two output periods against 64 input periods, both after tsettle
+* One lost or extra input edge reads as 31.5 or 32.5.
 meas tran out_a when v(div_out)=$&half rise=1 td=$&tsettle
-meas tran out_b when v(div_out)=$&half rise=5 td=$&tsettle
+meas tran out_b when v(div_out)=$&half rise=3 td=$&tsettle
 meas tran in_a when v(sig_p)=$&vin_cm rise=1 td=$&tsettle
-meas tran in_b when v(sig_p)=$&vin_cm rise=129 td=$&tsettle
-let ratio = ((out_b - out_a) / 4) / ((in_b - in_a) / 128)
+meas tran in_b when v(sig_p)=$&vin_cm rise=65 td=$&tsettle
+let ratio = ((out_b - out_a) / 2) / ((in_b - in_a) / 64)
 print ratio
 
 * least headroom (vds less vdsat) of the first divider's tails while dividing

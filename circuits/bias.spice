@@ -110,4 +110,22 @@ xcvbs3 vbs vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcvbs4 vbs vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcvbs5 vbs vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
+
+* estimated wire loads until the bias block is drawn, at 0.1 fF/um
+* inner nets, 30 um each
+cw_pref pref vss 3f
+cw_ptrack ptrack vss 3f
+cw_vtrack vtrack vss 3f
+cw_shift shift vss 3f
+cw_vconvert vconvert vss 3f
+cw_tail_replica tail_replica vss 3f
+cw_buf_drain buf_drain vss 3f
+* lines to the blocks: ibias from its pin, nb_vco to the three oscillators, the others to the
+* core and the prescaler
+cw_ibias ibias vss 10f
+cw_nb_vco nb_vco vss 40f
+cw_nb_buf nb_buf vss 10f
+cw_nb_pre nb_pre vss 15f
+cw_vbs vbs vss 10f
+cw_vbc vbc vss 10f
 .ends bias

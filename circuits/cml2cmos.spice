@@ -38,4 +38,9 @@ xi3p out buf2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 xi3n out buf2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* estimated wire loads until the prescaler is drawn, 20 um each
+cw_mir mir vss 2f
+cw_amp amp vss 2f
+cw_buf1 buf1 vss 2f
+cw_buf2 buf2 vss 2f
 .ends cml2cmos

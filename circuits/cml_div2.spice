@@ -48,4 +48,8 @@ xshd_n out_p out_n shld vss sky130_fd_pr__nfet_01v8_lvt w={whold} l=0.15 nf=2
 xsr_p vdd out_p vss sky130_fd_pr__res_high_po w={rwid} l={rlen}
 xsr_n vdd out_n vss sky130_fd_pr__res_high_po w={rwid} l={rlen}
 
+* estimated wire loads on the master's outputs until the prescaler is drawn, 30 um each
+cw_m_p m_p vss 3f
+cw_m_n m_n vss 3f
+
 .ends cml_div2

@@ -103,4 +103,36 @@ xo1n qb q3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 xo2p div_out qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xo2n div_out qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+
+* estimated wire loads until the prescaler is drawn, at 0.1 fF/um on a cell of about 60 by 40 um
+* CML nets between stages, 50 um each
+cw_lim_p lim_p vss 5f
+cw_lim_n lim_n vss 5f
+cw_l1_p l1_p vss 5f
+cw_l1_n l1_n vss 5f
+cw_l2_p l2_p vss 5f
+cw_l2_n l2_n vss 5f
+cw_l3_p l3_p vss 5f
+cw_l3_n l3_n vss 5f
+cw_ck1_p ck1_p vss 5f
+cw_ck1_n ck1_n vss 5f
+cw_d1_p d1_p vss 5f
+cw_d1_n d1_n vss 5f
+cw_ck2_p ck2_p vss 5f
+cw_ck2_n ck2_n vss 5f
+cw_d2_p d2_p vss 5f
+cw_d2_n d2_n vss 5f
+cw_ck3_p ck3_p vss 5f
+cw_ck3_n ck3_n vss 5f
+* CMOS nets, 30 um each
+cw_clk3 clk3 vss 3f
+cw_q1 q1 vss 3f
+cw_q2 q2 vss 3f
+cw_q3 q3 vss 3f
+cw_qb qb vss 3f
+cw_off off vss 3f
+* tail, common-mode and reference lines along every stage, 200 um each
+cw_tail tail vss 20f
+cw_cm cm vss 20f
+cw_pref pref vss 20f
 .ends prescaler

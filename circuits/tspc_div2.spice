@@ -24,4 +24,8 @@ xn5 z b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 * Small, since it only fights leakage.
 xrst out off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* estimated wire loads until the prescaler is drawn, 10 um each
+cw_x x vss 1f
+cw_a a vss 1f
+cw_b b vss 1f
 .ends tspc_div2
