@@ -1,4 +1,4 @@
-"""hopcal through the stock OpenROAD flow on sky130hd, then routed timing at the slow and fast corners."""
+"""hopcal through the stock OpenROAD flow on sky130hd, then routed timing at two slow corners and a fast one."""
 
 import os
 import re
@@ -10,7 +10,13 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FLOW = os.path.join(ROOT, "flow")
 WORK = os.path.join(ROOT, "build", "flow")
-CORNERS = ("slow", "fast")
+
+# Liberty corner, the flow's variable that names its file, and the extraction rules it is timed with
+CORNERS = {
+    "ss_n40C_1v60": ("SLOW_COLD_LIB_FILES", "SLOW_RCX_RULES"),
+    "ss_100C_1v60": ("SLOW_HOT_LIB_FILES", "SLOW_RCX_RULES"),
+    "ff_n40C_1v95": ("FAST_LIB_FILES", "FAST_RCX_RULES"),
+}
 
 
 class FlowError(Exception):
@@ -70,10 +76,18 @@ def sta_slacks(text):
 
 
 def worst_of_corners(slacks):
-    """Worst setup and worst hold slack over the corners, from {corner: (setup, hold)}."""
-    if not slacks:
-        raise FlowError("no corner was timed")
+    """Worst setup and worst hold slack over every corner, from {corner: (setup, hold)}."""
+    missing = sorted(set(CORNERS) - set(slacks))
+    unknown = sorted(set(slacks) - set(CORNERS))
+    if missing or unknown:
+        raise FlowError(f"timed corners {sorted(slacks)}, expected {sorted(CORNERS)}")
     return min(setup for setup, _ in slacks.values()), min(hold for _, hold in slacks.values())
+
+
+def corner_timing(reports):
+    """Each corner's slacks and the worst setup and hold over them, from {corner: report text}."""
+    slacks = {corner: sta_slacks(text) for corner, text in reports.items()}
+    return slacks, worst_of_corners(slacks)
 
 
 def drc_count(text):
@@ -153,8 +167,8 @@ def run(command, log, env):
 
 
 def flow_settings(make, env):
-    names = ("SLOW_LIB_FILES", "FAST_LIB_FILES", "SLOW_RCX_RULES", "FAST_RCX_RULES", "SDC_FILE", "RESULTS_DIR",
-             "REPORTS_DIR", "LOG_DIR")
+    names = tuple(sorted({name for pair in CORNERS.values() for name in pair})) + (
+        "SDC_FILE", "RESULTS_DIR", "REPORTS_DIR", "LOG_DIR")
     output = subprocess.run(make + [f"print-{name}" for name in names], cwd=WORK, env=env,
                             capture_output=True, text=True)
     if output.returncode:
@@ -167,6 +181,9 @@ def flow_settings(make, env):
     for name in names:
         if not settings.get(name) or len(settings[name].split()) != 1:
             raise FlowError(f"{name} should name one file or folder, not {settings.get(name)!r}")
+    for corner, (library, _) in CORNERS.items():
+        if os.path.basename(settings[library]) != f"sky130_fd_sc_hd__{corner}.lib":
+            raise FlowError(f"{library} is {settings[library]}, not the {corner} Liberty")
     return settings
 
 
@@ -193,20 +210,28 @@ def main():
     routed = os.path.join(settings["RESULTS_DIR"], "5_route.odb")
     if not os.path.isfile(routed):
         raise FlowError("the flow left no routed design")
-    slacks = {}
-    for corner in CORNERS:
-        spef = os.path.join(WORK, f"hopcal_{corner}.spef")
-        corner_env = dict(env, ROUTED_ODB=routed, ROUTED_SPEF=spef, SDC_FILE=settings["SDC_FILE"],
-                          RCX_RULES=settings[f"{corner.upper()}_RCX_RULES"],
-                          CORNER_LIB=settings[f"{corner.upper()}_LIB_FILES"])
+
+    # The two slow corners share the maximum-RC extraction.
+    spefs = {}
+    for rules in sorted({rules for _, rules in CORNERS.values()}):
+        spef = os.path.join(WORK, f"hopcal_{rules.lower()}.spef")
+        extract_env = dict(env, ROUTED_ODB=routed, ROUTED_SPEF=spef, RCX_RULES=settings[rules])
         run(["openroad", "-threads", "1", "-exit", os.path.join(FLOW, "extract.tcl")],
-            os.path.join(WORK, f"extract_{corner}.log"), corner_env)
+            os.path.join(WORK, f"extract_{rules.lower()}.log"), extract_env)
         if not os.path.isfile(spef):
-            raise FlowError(f"extraction wrote no SPEF at the {corner} corner")
+            raise FlowError(f"extraction with {rules} wrote no SPEF")
+        spefs[rules] = spef
+
+    reports = {}
+    for corner, (library, rules) in CORNERS.items():
+        corner_env = dict(env, ROUTED_ODB=routed, ROUTED_SPEF=spefs[rules], SDC_FILE=settings["SDC_FILE"],
+                          CORNER_LIB=settings[library])
         report = os.path.join(WORK, f"sta_{corner}.rpt")
         run(["openroad", "-threads", "1", "-exit", os.path.join(FLOW, "sta.tcl")], report, corner_env)
-        slacks[corner] = sta_slacks(read(report))
-        print(f"{corner}: setup slack {slacks[corner][0]:.4f} ns, hold slack {slacks[corner][1]:.4f} ns")
+        reports[corner] = read(report)
+    slacks, (setup, hold) = corner_timing(reports)
+    for corner, (corner_setup, corner_hold) in slacks.items():
+        print(f"{corner}: setup slack {corner_setup:.4f} ns, hold slack {corner_hold:.4f} ns")
 
     found = violations(read(os.path.join(settings["REPORTS_DIR"], "5_route_drc.rpt")),
                        read(os.path.join(settings["REPORTS_DIR"], "drt_antennas.log")),
@@ -214,7 +239,6 @@ def main():
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"flow and timing CPU time: {used.ru_utime + used.ru_stime:.0f} s")
-    setup, hold = worst_of_corners(slacks)
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"violations = {found}")

@@ -31,7 +31,7 @@ module fsm_tb;
     logic ref_clk = 1'b0;
     logic rst_n;
     logic recal = 1'b0;
-    logic div_out;
+    wire div_out;
     logic [4:0] code1, code2, code3;
     logic cal_sel1, cal_sel2, cal_sel3;
     logic cal_busy, cal_done, cal_fault, pre_en;
@@ -58,7 +58,7 @@ module fsm_tb;
     integer failures = 0;
     integer cases = 0;
     string case_name = "start";
-    integer once_sel, once_pre_en, once_done, once_ahead, once_window;
+    integer once_sel, once_pre_en, once_done, once_ahead, once_window, once_expiry;
 
     task automatic fail(input string message);
         failures = failures + 1;
@@ -127,6 +127,11 @@ module fsm_tb;
         force div_out = stuck_level;
     endtask
 
+    task automatic kill_prescaler;
+        stuck_level = 1'b0;
+        force div_out = stuck_level;
+    endtask
+
     task automatic start_prescaler;
         release div_out;
     endtask
@@ -176,6 +181,7 @@ module fsm_tb;
     integer expiry_edge = -1;
     integer recal_edge = -1;
     integer recal_close = -1;
+    integer recal_take = -1;
     integer recal_state = -1;
     logic recal_neighbour = 1'b0;
     logic recal_awaiting = 1'b0;
@@ -207,7 +213,7 @@ module fsm_tb;
         result_seen = result_run;
         restart_edge = rst_n && dut.recal_rise;
         if (rst_n) begin
-            if (dut.state == COUNT && dut.timer == 0 && !dut.recal_rise)
+            if (dut.state == COUNT && dut.timer == 0)
                 close_edge = edge_number;
             if (dut.state == RESULT && !dut.recal_rise) begin
                 if (dut.arrived)
@@ -218,6 +224,7 @@ module fsm_tb;
             if (dut.recal_rise) begin
                 recal_edge = edge_number;
                 recal_close = close_edge;
+                recal_take = take_edge;
                 recal_state = dut.state;
                 recal_neighbour = dut.neighbour;
                 recal_awaiting = take_edge < close_edge && expiry_edge < close_edge;
@@ -241,6 +248,7 @@ module fsm_tb;
     always @(negedge ref_clk) begin
         logic took, expired;
         logic [2:0] sel;
+        integer reported;
         if (rst_n === 1'b1) begin
             sel = {cal_sel3, cal_sel2, cal_sel1};
             took = 1'b0;
@@ -258,22 +266,28 @@ module fsm_tb;
                     took = 1'b1;
             end
 
+            // Each case reports its first bad expiry only, so a stuck watchdog can't flood the log.
             if (expired) begin
                 expiries = expiries + 1;
                 case_expiries = case_expiries + 1;
-                if (!took)
-                    fail("the watchdog expired and the FSM neither moved on nor finished");
-                if (pending_seen == 0 && result_seen == run)
-                    fail("the watchdog expired on a window whose count had come back");
-                if (expiry_edge - close_edge != WATCHDOG_CYCLES)
-                    fail($sformatf("the watchdog expired %0d edges after the window closed, not %0d",
-                                   expiry_edge - close_edge, WATCHDOG_CYCLES));
-                if (code_in({code3, code2, code1}, seen_sel) != 5'd13)
-                    fail($sformatf("band %0d left at code %0d by its watchdog, not 13",
-                                   band_of(seen_sel[0], seen_sel[1], seen_sel[2]),
-                                   code_in({code3, code2, code1}, seen_sel)));
-                if (cal_fault !== 1'b1)
-                    fail("cal_fault low after a watchdog expired");
+                if (once_expiry == 0) begin
+                    reported = failures;
+                    if (!took)
+                        fail("the watchdog expired and the FSM neither moved on nor finished");
+                    if (pending_seen == 0 && result_seen == run)
+                        fail("the watchdog expired on a window whose count had come back");
+                    if (expiry_edge - close_edge != WATCHDOG_CYCLES)
+                        fail($sformatf("the watchdog expired %0d edges after the window closed, not %0d",
+                                       expiry_edge - close_edge, WATCHDOG_CYCLES));
+                    if (code_in({code3, code2, code1}, seen_sel) != 5'd13)
+                        fail($sformatf("band %0d left at code %0d by its watchdog, not 13",
+                                       band_of(seen_sel[0], seen_sel[1], seen_sel[2]),
+                                       code_in({code3, code2, code1}, seen_sel)));
+                    if (cal_fault !== 1'b1)
+                        fail("cal_fault low after a watchdog expired");
+                    if (failures != reported)
+                        once_expiry = 1;
+                end
             end else if (took) begin
                 takes = takes + 1;
                 if (pending_seen != 0) begin
@@ -315,6 +329,7 @@ module fsm_tb;
         once_done = 0;
         once_ahead = 0;
         once_window = 0;
+        once_expiry = 0;
 
         rst_n = 1'b0;
         recal = 1'b0;
@@ -374,6 +389,9 @@ module fsm_tb;
             return;
         end
         elapsed_us = ($realtime - REF_HALF_PS - start) / 1.0e6;
+
+        // let this edge's bookkeeping finish first
+        #1;
         $display("calibration time %0s %0.3f us", case_name, elapsed_us);
         if (elapsed_us > TIME_LIMIT_US)
             fail($sformatf("calibration took %0.3f us", elapsed_us));
@@ -472,16 +490,19 @@ module fsm_tb;
                 if (recal_edge < 0) begin
                     fail("the FSM never saw recal");
                 end else if (aim_offset >= 0) begin
-                    $display("recal %0s: seen %0d edges after the window closed, %0s", name,
-                             recal_edge - recal_close, recal_awaiting ? "before its result"
-                             : $sformatf("after its result at %0d", take_edge - recal_close));
+                    if (recal_awaiting)
+                        $display("recal %0s: seen %0d edges after the window closed, before its result",
+                                 name, recal_edge - recal_close);
+                    else
+                        $display("recal %0s: seen %0d edges after the window closed, after its result at %0d",
+                                 name, recal_edge - recal_close, recal_take - recal_close);
                     if (recal_edge - recal_close != aim_offset)
                         fail($sformatf("recal seen %0d edges after the window closed, aimed at %0d",
                                        recal_edge - recal_close, aim_offset));
                     else if (recal_awaiting && aim_offset <= SWEEP)
                         covered[aim_offset] = 1'b1;
-                    if (!recal_awaiting && take_edge - recal_close > longest)
-                        longest = take_edge - recal_close;
+                    if (!recal_awaiting && recal_take - recal_close > longest)
+                        longest = recal_take - recal_close;
                 end else if (recal_state != aim_state || recal_neighbour != aim_neighbour) begin
                     fail($sformatf("recal seen in state %0d (neighbour %0d), aimed at %0d (neighbour %0d)",
                                    recal_state, recal_neighbour, aim_state, aim_neighbour));
@@ -529,7 +550,7 @@ module fsm_tb;
         logic ended;
         begin
             if (kind != STOP_IN_WINDOW && kind != STOP_THEN_RESUME)
-                stop_prescaler();
+                kill_prescaler();
             begin_case(name, shift1, shift2, shift3);
             mark = start;
 
@@ -594,7 +615,7 @@ module fsm_tb;
                         check_within(mark, DEAD_BAND_CYCLES + SLACK_CYCLES, 3 * DEAD_BAND_CYCLES + SLACK_CYCLES);
                     STOP_IN_WINDOW:
                         check_within(mark, WINDOW_CYCLES + WATCHDOG_CYCLES + SLACK_CYCLES,
-                                     WINDOW_CYCLES + WATCHDOG_CYCLES + DEAD_BAND_CYCLES + SLACK_CYCLES);
+                                     WINDOW_CYCLES + WATCHDOG_CYCLES + (3 - band) * DEAD_BAND_CYCLES + SLACK_CYCLES);
                     STOP_THEN_RESUME:
                         check_within(mark, WINDOW_CYCLES + WATCHDOG_CYCLES + SLACK_CYCLES,
                                      cycles_since(0.0, TIME_LIMIT_US * 1.0e6));

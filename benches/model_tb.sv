@@ -32,9 +32,11 @@ module model_tb;
 
     always #(REFERENCE_HALF_PERIOD) ref_clk = ~ref_clk;
 
-    // calibration trace: each code and band change until cal_done, for the datasheet's plot
+    // calibration trace: each code and band change up to cal_done, for the datasheet's plot
+    logic tracing = 1'b0;
+
     always @(code1 or code2 or code3 or cal_sel1 or cal_sel2 or cal_sel3)
-        if (rst_n === 1'b1 && cal_done !== 1'b1)
+        if (tracing)
             $display("trace %0.4f %0d %0d %0d %0d", ($realtime - RESET_RELEASE) / 1.0e6, code1, code2, code3,
                      cal_sel1 + 2 * cal_sel2 + 3 * cal_sel3);
 
@@ -51,8 +53,13 @@ module model_tb;
         // rst_n falls from unknown at time 0, so that the asynchronous resets see an edge.
         rst_n = 1'b0;
         #(RESET_RELEASE) rst_n = 1'b1;
+        tracing = 1'b1;
         @(posedge cal_done);
         $display("cal_time_us = %0.4f", ($realtime - RESET_RELEASE) / 1.0e6);
+
+        // The edge that raises cal_done also writes band 3's end code, so read the codes half a cycle later.
+        @(negedge ref_clk);
+        tracing = 1'b0;
         $display("cal_fault = %0d", cal_fault);
         $display("end_code 1 %0d", code1);
         $display("end_code 2 %0d", code2);

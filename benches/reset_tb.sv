@@ -97,8 +97,8 @@ module reset_tb;
         #(90.0e6);
         check();
 
-        $display("checked %0d times; idle calibration busy %b; toggling calibration done %b",
-                 checks, idle_out[18], toggling_out[19]);
+        $display("checked %0d times; idle calibration done %b with cal_fault %b; toggling calibration done %b",
+                 checks, idle_out[19], idle_out[20], toggling_out[19]);
         unknown = $countones(idle_unknown) + $countones(toggling_unknown);
         $display("unknown_outputs = %0d", unknown);
         $finish;

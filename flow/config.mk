@@ -10,9 +10,11 @@ export VERILOG_FILES = $(FLOW_DIR)/../logic/hopcal.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # timing corners
+# sky130hd is slower at -40 C than at 100 C at 1.60 V, so the slow corner is repaired at both ends.
 SC_HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-export CORNERS = slow fast
-export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export CORNERS = slow_cold slow_hot fast
+export SLOW_COLD_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export SLOW_HOT_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Routed timing reads slow cells with maximum RC and fast cells with minimum RC.

@@ -1,11 +1,11 @@
 // hopcal sets the bank codes of the three oscillators against the 66 MHz reference.
 // After reset, and on each rising recal, we binary-search each oscillator's code in turn, MSB first,
 // keeping a bit while the count of div_out edges over 256 ref_clk cycles is still at or above the
-// band's target (code 0 is the highest frequency). The code next to the last trial is counted as
-// well, the nearer of the two is kept, and cal_fault is raised if it misses its target by more than 1%.
-// The counter runs on div_out and is cleared from ref_clk before every window, so a count that comes
-// back late or never can't pass for a later one. A result missing 64 cycles after its window closed
-// leaves the band at its reset code, raises cal_fault and moves on to the next band.
+// band's target (code 0 is the highest frequency), then count the code next to the last trial and keep
+// the nearer of the two. The counter on div_out is cleared from ref_clk before every window, so a count
+// that comes back late can't pass for a later one. cal_fault rises when the kept code misses its target
+// by more than 1%, or when a count is still missing 64 cycles after its window closed, which leaves that
+// band at its reset code.
 
 `timescale 1ps/1fs
 module hopcal (
@@ -54,9 +54,9 @@ module hopcal (
     end
 
     // count on div_out
-    // The clear is asynchronous because div_out may have stopped, and it comes from one ref_clk flop,
-    // so it is free of glitches. It is released a cycle before the window opens, while every flop
-    // here holds its reset value, so the release is harmless whenever it meets a div_out edge.
+    // The clear is asynchronous because div_out may have stopped, and it comes straight from one
+    // ref_clk flop to avoid glitches. It is released a cycle before the window opens, while every flop
+    // here still holds its reset value, which makes the release harmless whenever it meets a div_out edge.
     logic       counter_run_n;
     logic       window;
     logic       window_meta, window_sync, window_last;

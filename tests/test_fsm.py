@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import fsm  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
-FINISH = "benches/fsm_tb.sv:413: $finish called at 1000 (1fs)"
+FINISH = "benches/fsm_tb.sv:723: $finish called at 1000 (1fs)"
 
 
 def read(name):
@@ -30,7 +30,7 @@ def timed(*times):
 
 # bench around the model
 def test_fsm_known_answer():
-    assert fsm.fsm_figures(read("fsm_tb.log")) == (2, 74.902)
+    assert fsm.fsm_figures(read("fsm_tb.log")) == (3, 74.902)
 
 
 def test_longest_time_in_either_order():
@@ -39,20 +39,21 @@ def test_longest_time_in_either_order():
     assert fsm.fsm_figures(timed(72.0, 79.5, 71.0))[1] == 79.5
 
 
-@pytest.mark.parametrize("start", ["failures =", "calibration time", "benches/fsm_tb.sv:413: $finish"])
+@pytest.mark.parametrize("start", ["failures =", "calibration time", "benches/fsm_tb.sv:723: $finish"])
 def test_fsm_missing_line_fails(start):
     with pytest.raises(fsm.BenchError):
         fsm.fsm_figures(without(read("fsm_tb.log"), start))
 
 
 @pytest.mark.parametrize("old, new", [
-    ("failures = 2", "failures = two"),
-    ("failures = 2", "failures = 2.5"),
-    ("failures = 2", "failures = 2\nfailures = 2"),
-    ("failures = 2", "failures = 3"),
+    ("failures = 3", "failures = three"),
+    ("failures = 3", "failures = 3.5"),
+    ("failures = 3", "failures = 3\nfailures = 3"),
+    ("failures = 3", "failures = 4"),
     ("72.311 us", "72.3.11 us"),
     ("72.311 us", "72.311"),
-    ("cases run 3", "ERROR: fsm_tb.sv:40: out of range\ncases run 3"),
+    ("15.038 us", "15.038 ms"),
+    ("cases run 4", "ERROR: fsm_tb.sv:40: out of range\ncases run 4"),
 ])
 def test_fsm_garbled_output_fails(old, new):
     text = read("fsm_tb.log")
@@ -61,9 +62,10 @@ def test_fsm_garbled_output_fails(old, new):
         fsm.fsm_figures(text.replace(old, new))
 
 
-def test_fsm_unlisted_failure_fails():
+@pytest.mark.parametrize("start", ["FAIL past_code0", "FAIL dead_from_reset"])
+def test_fsm_unlisted_failure_fails(start):
     with pytest.raises(fsm.BenchError):
-        fsm.fsm_figures(without(read("fsm_tb.log"), "FAIL past_code0"))
+        fsm.fsm_figures(without(read("fsm_tb.log"), start))
 
 
 # reset test
