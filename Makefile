@@ -14,17 +14,24 @@ test: unit extract signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core into build/layout
+# the drawn core and oscillator into build/layout, each with its own Magic log
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := hopcore lcvco
 layout:
 	mkdir -p build/layout
-	$(MAGIC) layout/hopcore.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	@grep -q "^Error" build/layout/magic.log && { grep "^Error" build/layout/magic.log; exit 1; } || true
+	@for cell in $(DRAWN); do \
+		log=build/layout/$$cell.log; echo "$(MAGIC) layout/$$cell.tcl > $$log"; \
+		$(MAGIC) layout/$$cell.tcl > $$log 2>&1 || { tail -20 $$log; exit 1; }; \
+		if grep -q "^Error" $$log; then grep "^Error" $$log; exit 1; fi; \
+	done
 
-# the core's extraction, matched to its schematic, with each transistor's fingers merged
+# each drawn cell's extraction, matched to its schematic, with each transistor's fingers merged
 extract: layout
-	signoff extract -D merged= signoff/hopcore.toml hopcore
-	$(PYTHON) scripts/merge_fingers.py build/extracted/hopcore.spice build/extracted/hopcore_merged.spice
+	@for cell in $(DRAWN); do \
+		echo "signoff extract -D merged= signoff/$$cell.toml $$cell"; \
+		signoff extract -D merged= signoff/$$cell.toml $$cell || exit 1; \
+		$(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; \
+	done
 
 signoff:
 	@status=0; for config in $(SIGNED); do signoff run $$config || status=1; done; \

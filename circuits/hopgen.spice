@@ -85,7 +85,7 @@ dshunt vbs vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=82.17
 
 * the cross-coupled pairs' wells, each on its own tail
 .subckt pair_wells tail1 tail2 tail3 vdd
-dpair1 tail1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=200 pj=60
-dpair2 tail2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=200 pj=60
-dpair3 tail3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=200 pj=60
+dpair1 tail1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=127.49 pj=45.38
+dpair2 tail2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=127.49 pj=45.38
+dpair3 tail3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=127.49 pj=45.38
 .ends pair_wells

@@ -1,4 +1,5 @@
-"""Draws doc/hopcore.png from the built core layout (make layout first)."""
+"""Draws doc/CELL.png from a drawn cell's built layout (make layout first): the core unless a cell is named,
+optionally at a given width and height in pixels."""
 
 import os
 import sys
@@ -9,7 +10,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
 
-def main(gds=os.path.join(ROOT, "build", "layout", "hopcore.gds"), png=os.path.join(ROOT, "doc", "hopcore.png")):
+def main(cell="hopcore", width="1000", height="900"):
+    gds = os.path.join(ROOT, "build", "layout", f"{cell}.gds")
+    png = os.path.join(ROOT, "doc", f"{cell}.png")
     if not os.path.exists(gds):
         sys.exit(f"no layout at {gds}; run make layout")
     view = lay.LayoutView()
@@ -19,7 +22,7 @@ def main(gds=os.path.join(ROOT, "build", "layout", "hopcore.gds"), png=os.path.j
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.save_image(png, 1000, 900)
+    view.save_image(png, int(width), int(height))
     print(f"{png} written")
 
 
