@@ -22,8 +22,8 @@ xtail tail nb_vco vss vss sky130_fd_pr__nfet_01v8 w=144 l=0.5 nf=16 ad=20.88 as=
 * Two halves of four units each, one with its top plate on tank_p and one on tank_n,
 * so both tank nodes see the same bottom plate. Sized on the extraction, so that code 13
 * lands on the carrier at tt with the oscillator selected and the drawn wiring in.
-xcfix_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=4.89 l=5.1 m=4
-xcfix_n tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=4.89 l=5.1 m=4
+xcfix_p tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=4.86 l=5.07 m=4
+xcfix_n tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=4.86 l=5.07 m=4
 
 * bank
 * Each bit is a MIM pair into a switch across the pair, so the differential step is

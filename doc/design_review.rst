@@ -193,3 +193,51 @@ waveforms of a clean-clone run at every corner, with a few short runs of correct
      - medium
      - Each gate edge is looked for only after its own select edge.
      - Row gate_rc.
+
+Review of the landed specification
+----------------------------------
+
+The landing that built the whole specification was read again by kind (benches and measurements,
+circuits, logic with its model and flow), with short reruns of what reading could not settle and the
+locked rows run at six held-out combinations inside the specification's ranges with 24 mismatch samples.
+Findings 22 to 34 are its result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - div_out held low from reset: hopcal stays in RESULT for good with cal_busy and pre_en high, and a
+       recal leaves it in DRAIN, so the radio's selects are ignored.
+     - high
+     - A 64-cycle watchdog on ref_clk after each window. A missing count leaves the band at code 13,
+       raises cal_fault and moves on, so calibration ends within 1030 reference cycles.
+     - fsm bench cases dead_from_reset, stop_in_window_band1 to 3, stop_then_resume_band1 and 2,
+       recal_in_dead_count_band2 and recal_in_dead_result_band1.
+   * - 23
+     - Prescaler dead for three windows, then recal with div_out running: a watchdog that only advances
+       the expected toggle parity takes the counter's old value as the first result.
+     - high
+     - The counter side and its done flag are cleared asynchronously before every window, and the
+       result returns as a level flag, so a late count is wiped.
+     - fsm bench case dead_then_recal (every band on its nearest code), and the bench's stale-count
+       checks.
+   * - 24
+     - Routed hopcal at ss_n40C_1v60, max RC, 5% derate: -0.174 ns from cal_sel2 to cal_fault, a corner
+       that the flow did not time.
+     - medium
+     - The flow repairs with three corners loaded and times ss_n40C_1v60 and ss_100C_1v60 with max RC and
+       ff_n40C_1v95 with min RC. The fault test compares both counts with the margin in parallel.
+     - Rows flow_setup and flow_hold, and the flow parser's tests at three corners.
+   * - 25
+     - With the routed netlist, the model bench printed band 3's end code as 14 where RTL printed 13,
+       because it read the codes on the edge that writes the last one.
+     - low
+     - The codes are read half a reference cycle after cal_done rises.
+     - Row cal_error.
+

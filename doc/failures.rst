@@ -219,6 +219,44 @@ Stress bench withheld its figure
    dwell, and a guard against change in either direction withheld the figure. The guard now rejects only
    a tank that is still growing, because one settling from above only reads high.
 
+Calibration logic
+-----------------
+
+Calibration that never ended with a dead prescaler
+   With div_out held low from reset, hopcal waited in RESULT for a handshake that never came, and a recal
+   only moved it to DRAIN, which waited for the same handshake. cal_busy stayed high, so the radio's
+   selects were ignored. Each count now has a 64-cycle watchdog on ref_clk. A missing count leaves the
+   band at code 13, raises cal_fault and moves on, so calibration ends 992 reference cycles (15.0 us)
+   after reset release when the prescaler is dead.
+
+Stale count after a watchdog
+   A watchdog that only advanced the expected toggle parity took the counter's old value as the result
+   of the first window after recal, once the prescaler had been dead for three windows. The counter, its
+   window synchroniser and its done flag are now cleared asynchronously from ref_clk before every window,
+   and the result returns as a level flag, so a late count is wiped instead of being read later. A
+   parity-only variant fails the fsm bench's dead_then_recal case.
+
+Setup slack of hopcal at ss_n40C_1v60
+   The flow repaired and timed only ss_100C_1v60, and the cold corner had -0.174 ns from cal_sel2 to
+   cal_fault, because sky130hd is slower cold than hot at 1.60 V. The flow now repairs with
+   ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95 loaded, and times all three. The fault decision compares
+   both counts with the margin at once, which takes the chosen count off that path. The worst setup
+   slack is now 0.41 ns, on the div_out counter at ss_n40C_1v60.
+
+End codes read on the edge that writes them
+   The model bench read the codes on the cal_done edge, which also writes band 3's end code. With the
+   routed netlist it printed 14 where RTL printed 13. It now reads them half a reference cycle later.
+
+Parasitics
+----------
+
+Time step too small with the well junctions
+   The kit's isolated p-well junction gives its series resistance per area, which leaves a few pico-ohm
+   in series with a well of 80 to 450 um². With it on the oscillator tails the osc bench stopped on a time
+   step too small within the first 0.3 ns, and a 10 fF capacitor anywhere else was enough to move the
+   failure between runs. The same junction as the kit also gives it without a series resistor, with the
+   same area and perimeter capacitance at every corner, and every bench now uses that one.
+
 Layout
 ------
 
@@ -254,3 +292,32 @@ Wider coupling capacitors over the select drops
    the metal 4 drops that carry sel and cal_sel down past the buffer, shorting each pair of selects (LVS)
    and breaking metal 4 spacing. The units are now 5.5 by 8.78 um, so the array is as wide as the single
    plate was and taller instead.
+
+Drawn oscillator
+----------------
+
+Resistor implant notches between snakes
+   The bank resistors were first drawn as snakes, one generator cell each, side by side. Magic checks each
+   cell's resistor implant alone, but KLayout checks the merged layer, which had steps under 1.27 um
+   (rpm.1a) and gaps under 0.84 um (rpm.2) where snakes of different lengths and their bends met. Each
+   group of bits is now one generator cell of straight stripes, whose implant is one rectangle, joined in
+   series on metal 1 at the heads. The cells keep 1.76 um apart.
+
+Carriers low on the first extraction
+   With the schematic's 515 fF fixed capacitor, code 13 landed 2.2 to 2.4% below every carrier at tt. The
+   wiring adds about 93 fF to the tank at code 0 (C0 of band 1 goes from 605 to 698 fF): 31 fF between
+   the tanks, 26 fF to vss and 13 fF to the tail on each side, and about 1.8 fF beside each bank unit.
+   The fixed capacitor is now two mirrored halves of four 4.89 by 5.1 um units, which puts code 13 within
+   0.06% of each carrier on the bank bench. The schematic alone now runs about 6% high.
+
+Bank weights on the extraction
+   Drawn as units with the schematic's widths, bit 0 came out 18% heavy, and the step from code 0 to 1 was
+   0.80% at tt. Trimming the widths until each one-hot code gave exactly 1, 2, 4, 8 and 16 units made the
+   step from code 15 to 16 0.87% instead, because several low bits on together add about half a unit less
+   than the sum of their one-hot steps. The widths are now trimmed on the carry steps, and the largest step
+   is 0.73 to 0.80% over the four corners.
+
+Gate rail resistor as a snake
+   A two-stripe snake could not give the rail divider's 2.7 um top resistor: the length that Magic
+   extracts for the snake jumped between 2.53 and 2.88 um for 5 nm steps of its stripe length, past LVS's
+   1% tolerance. It is drawn as one straight stripe.
