@@ -30,15 +30,18 @@ xmix vmix 0 lo_p lo_n mixer_quad
 xloads tank1_p tank1_n tank2_p tank2_n tank3_p tank3_n feed1_p feed1_n feed2_p feed2_n feed3_p feed3_n
 + lo_p lo_n vbs vtail1 vtail2 vtail3 vdd 0 port_loads
 
-* hop = 0 for the start-up run, 1 for the hop sequence
-.param hop = 0
+* One run. Every tank starts up from 1 mV at code 31 with every switch off, and at 10 ns the
+* banks step to code 13 and band 1 is selected. Nothing is read at code 13 before 20.5 ns,
+* because nb_vco moves by a few mV as the oscillators start and settles back with about 8 ns
+* at tt and 15 ns at ss_cold, and the swing follows it by up to 1.5%. The start-up does the
+* first part of that settling.
 
-* bank bits through 1 kohm, code 31 for the start-up run and 13 for the hops
+* bank bits through 1 kohm, code 31 and then 13
 vbit0 bit0 0 {vdd}
-vbit1 bit1 0 {vdd*(1-hop)}
+vbit1 bit1 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 vbit2 bit2 0 {vdd}
 vbit3 bit3 0 {vdd}
-vbit4 bit4 0 {vdd*(1-hop)}
+vbit4 bit4 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 rc10 bit0 code1_0 1k
 rc11 bit1 code1_1 1k
 rc12 bit2 code1_2 1k
@@ -55,14 +58,16 @@ rc32 bit2 code3_2 1k
 rc33 bit3 code3_3 1k
 rc34 bit4 code3_4 1k
 
-* selects through 1 kohm with 100 ps edges, all low for the start-up run
-* Band 1 is selected from 0.5 ns, band 2 from 8 ns and band 3 from 14 ns. The third
-* dwell selects band 3 through the calibration path, and sel2 stays high there to
-* show that the drivers ignore sel while cal_busy is asserted.
-vs1 s1 0 pwl(0 0 0.5n 0 0.6n {hop*vdd} 8n {hop*vdd} 8.1n 0)
-vs2 s2 0 pwl(0 0 8n 0 8.1n {hop*vdd})
-vcs3 cs3 0 pwl(0 0 14n 0 14.1n {hop*vdd})
-vcb cb 0 pwl(0 0 14n 0 14.1n {hop*vdd})
+* selects through 1 kohm with 100 ps edges
+* Dwells of bands 1, 2, 3 and 1 end at 21.5, 24.5, 27.5 and 30.5 ns, and the first holds the
+* lead-in. The third selects band 3 through the calibration path, where sel2 is still high and
+* then falls, to show that the drivers ignore sel while cal_busy is asserted. Bands 2 and 3 then
+* have a deselected dwell on either side of their selected one, and band 1 has its two
+* deselected dwells between its two selected ones.
+vs1 s1 0 pwl(0 0 10n 0 10.1n {vdd} 21.5n {vdd} 21.6n 0 27.5n 0 27.6n {vdd})
+vs2 s2 0 pwl(0 0 21.5n 0 21.6n {vdd} 26n {vdd} 26.1n 0)
+vcs3 cs3 0 pwl(0 0 24.5n 0 24.6n {vdd} 27.5n {vdd} 27.6n 0)
+vcb cb 0 pwl(0 0 24.5n 0 24.6n {vdd} 27.5n {vdd} 27.6n 0)
 rs1 s1 sel1 1k
 rs2 s2 sel2 1k
 rs3 sel3 0 1k
@@ -79,8 +84,13 @@ rcb cb cal_busy 1k
 .control
 save v(vdd) v(tank1_p) v(tank1_n) v(tank2_p) v(tank2_n) v(tank3_p) v(tank3_n)
 + i(vosc1) i(vosc2) i(vosc3)
-+ v(xcore.xsw1.gate1_p) v(xcore.xsw1.gate3) v(xcore.xsw1.gate2) v(xcore.xsw2.gate1_p) v(xcore.xsw2.gate3) v(xcore.xsw2.gate2)
-+ v(xcore.xsw3.gate1_p) v(xcore.xsw3.gate3) v(xcore.xsw3.gate2)
++ v(xcore.xsw1_gate1_p) v(xcore.xsw1_gate3) v(xcore.xsw1_gate2) v(xcore.xsw2_gate1_p) v(xcore.xsw2_gate3)
++ v(xcore.xsw3_gate1_p) v(xcore.xsw3_gate3)
+
+tran 3p 30.5n 0 3p
+let tank1 = v(tank1_p) - v(tank1_n)
+let tank2 = v(tank2_p) - v(tank2_n)
+let tank3 = v(tank3_p) - v(tank3_n)
 
 * start-up at code 31 with every switch off
 * Code 31 has the least loop gain. The coil loss is a series resistance, so Rp
@@ -88,19 +98,15 @@ save v(vdd) v(tank1_p) v(tank1_n) v(tank2_p) v(tank2_n) v(tank3_p) v(tank3_n)
 * where every bank switch is also on and adds its own loss. Band 3 has the
 * smallest coil and the lowest Rp of the three (about 370 ohm differential).
 * The deselected state adds the shunt loss through the tap.
-tran 3p 12n 0 3p
-let tank1 = v(tank1_p) - v(tank1_n)
-let tank2 = v(tank2_p) - v(tank2_n)
-let tank3 = v(tank3_p) - v(tank3_n)
 let mag1 = abs(tank1)
 let mag2 = abs(tank2)
 let mag3 = abs(tank3)
-meas tran early1 pp tank1 from=8n to=10n
-meas tran early2 pp tank2 from=8n to=10n
-meas tran early3 pp tank3 from=8n to=10n
-meas tran settled1 pp tank1 from=10n to=12n
-meas tran settled2 pp tank2 from=10n to=12n
-meas tran settled3 pp tank3 from=10n to=12n
+meas tran early1 pp tank1 from=6n to=8n
+meas tran early2 pp tank2 from=6n to=8n
+meas tran early3 pp tank3 from=6n to=8n
+meas tran settled1 pp tank1 from=8n to=10n
+meas tran settled2 pp tank2 from=8n to=10n
+meas tran settled3 pp tank3 from=8n to=10n
 let level1 = 0.45 * settled1
 let level2 = 0.45 * settled2
 let level3 = 0.45 * settled3
@@ -109,92 +115,143 @@ meas tran start2 when mag2=$&level2 rise=1
 meas tran start3 when mag3=$&level3 rise=1
 let startup_ns = 1e9 * max(start1, max(start2, start3))
 
-* A tank that still grows in the last 4 ns gives no start-up figure, so the row
-* fails instead of taking 90% of an amplitude that is not final. The 4 mA tails start
-* every tank within about 8 ns, so 12 ns is enough.
+* A tank that still grows in the 4 ns before the code step gives no start-up figure,
+* so the row fails instead of taking 90% of an amplitude that is not final. The 4 mA
+* tails start every tank within about 5 ns.
 let drift = max(abs(settled1 - early1) / settled1, max(abs(settled2 - early2) / settled2, abs(settled3 - early3) / settled3))
 if drift < 0.02
   print startup_ns
 else
-  echo "start-up not settled by 12 ns"
+  echo "start-up not settled by 10 ns"
 end
 
-* hop sequence at code 13
-alterparam hop = 1
-reset
-tran 3p 20n 0 3p
-let tank1 = v(tank1_p) - v(tank1_n)
-let tank2 = v(tank2_p) - v(tank2_n)
-let tank3 = v(tank3_p) - v(tank3_n)
+* hops at code 13
 let supply = v(vdd)
 
-* amplitude and period over the last 2 ns of each dwell
-meas tran amp1_dwell1 pp tank1 from=6n to=8n
-meas tran per1_dwell1 trig tank1 val=0 td=6n rise=1 targ tank1 val=0 td=6n rise=6
-meas tran amp2_dwell1 pp tank2 from=6n to=8n
-meas tran per2_dwell1 trig tank2 val=0 td=6n rise=1 targ tank2 val=0 td=6n rise=6
-meas tran amp3_dwell1 pp tank3 from=6n to=8n
-meas tran per3_dwell1 trig tank3 val=0 td=6n rise=1 targ tank3 val=0 td=6n rise=6
-meas tran amp1_dwell2 pp tank1 from=12n to=14n
-meas tran per1_dwell2 trig tank1 val=0 td=12n rise=1 targ tank1 val=0 td=12n rise=6
-meas tran amp2_dwell2 pp tank2 from=12n to=14n
-meas tran per2_dwell2 trig tank2 val=0 td=12n rise=1 targ tank2 val=0 td=12n rise=6
-meas tran amp3_dwell2 pp tank3 from=12n to=14n
-meas tran per3_dwell2 trig tank3 val=0 td=12n rise=1 targ tank3 val=0 td=12n rise=6
-meas tran amp1_dwell3 pp tank1 from=18n to=20n
-meas tran per1_dwell3 trig tank1 val=0 td=18n rise=1 targ tank1 val=0 td=18n rise=6
-meas tran amp2_dwell3 pp tank2 from=18n to=20n
-meas tran per2_dwell3 trig tank2 val=0 td=18n rise=1 targ tank2 val=0 td=18n rise=6
-meas tran amp3_dwell3 pp tank3 from=18n to=20n
-meas tran per3_dwell3 trig tank3 val=0 td=18n rise=1 targ tank3 val=0 td=18n rise=6
+* amplitude over the last 1 ns of each dwell, and the period of three cycles from 1.5 ns
+* before its end
+meas tran amp1_dwell0 pp tank1 from=20.5n to=21.5n
+meas tran amp2_dwell0 pp tank2 from=20.5n to=21.5n
+meas tran amp3_dwell0 pp tank3 from=20.5n to=21.5n
+meas tran per1_dwell0 trig tank1 val=0 td=20n rise=1 targ tank1 val=0 td=20n rise=4
+meas tran per2_dwell0 trig tank2 val=0 td=20n rise=1 targ tank2 val=0 td=20n rise=4
+meas tran amp1_dwell1 pp tank1 from=23.5n to=24.5n
+meas tran amp2_dwell1 pp tank2 from=23.5n to=24.5n
+meas tran amp3_dwell1 pp tank3 from=23.5n to=24.5n
+meas tran per1_dwell1 trig tank1 val=0 td=23n rise=1 targ tank1 val=0 td=23n rise=4
+meas tran per2_dwell1 trig tank2 val=0 td=23n rise=1 targ tank2 val=0 td=23n rise=4
+meas tran per3_dwell1 trig tank3 val=0 td=23n rise=1 targ tank3 val=0 td=23n rise=4
+meas tran amp1_dwell2 pp tank1 from=26.5n to=27.5n
+meas tran amp2_dwell2 pp tank2 from=26.5n to=27.5n
+meas tran amp3_dwell2 pp tank3 from=26.5n to=27.5n
+meas tran per1_dwell2 trig tank1 val=0 td=26n rise=1 targ tank1 val=0 td=26n rise=4
+meas tran per2_dwell2 trig tank2 val=0 td=26n rise=1 targ tank2 val=0 td=26n rise=4
+meas tran per3_dwell2 trig tank3 val=0 td=26n rise=1 targ tank3 val=0 td=26n rise=4
+meas tran amp1_dwell3 pp tank1 from=29.5n to=30.5n
+meas tran amp2_dwell3 pp tank2 from=29.5n to=30.5n
+meas tran amp3_dwell3 pp tank3 from=29.5n to=30.5n
+meas tran per1_dwell3 trig tank1 val=0 td=29n rise=1 targ tank1 val=0 td=29n rise=4
+meas tran per3_dwell3 trig tank3 val=0 td=29n rise=1 targ tank3 val=0 td=29n rise=4
 
-* selected against deselected, worst of the two deselected dwells
-let change1 = max(abs(amp1_dwell1 - amp1_dwell2), abs(amp1_dwell1 - amp1_dwell3)) / amp1_dwell1
-let step1 = max(abs(per1_dwell1 - per1_dwell2), abs(per1_dwell1 - per1_dwell3)) / per1_dwell1
-let change2 = max(abs(amp2_dwell2 - amp2_dwell1), abs(amp2_dwell2 - amp2_dwell3)) / amp2_dwell2
-let step2 = max(abs(per2_dwell2 - per2_dwell1), abs(per2_dwell2 - per2_dwell3)) / per2_dwell2
-let change3 = max(abs(amp3_dwell3 - amp3_dwell1), abs(amp3_dwell3 - amp3_dwell2)) / amp3_dwell3
-let step3 = max(abs(per3_dwell3 - per3_dwell1), abs(per3_dwell3 - per3_dwell2)) / per3_dwell3
+* selected against deselected, each the mean of two readings placed symmetrically in time
+* The means take out a slow drift, which the readings share. Two deselected readings more
+* than 0.3% apart mean a tank that is still settling, and then no figure is printed.
+let selected1 = (amp1_dwell0 + amp1_dwell3) / 2
+let apart1 = abs(amp1_dwell1 - amp1_dwell2) / selected1
+let apart2 = abs(amp2_dwell0 - amp2_dwell2) / amp2_dwell1
+let apart3 = abs(amp3_dwell1 - amp3_dwell3) / amp3_dwell2
+let change1 = abs(selected1 - (amp1_dwell1 + amp1_dwell2) / 2) / selected1
+let change2 = abs(amp2_dwell1 - (amp2_dwell0 + amp2_dwell2) / 2) / amp2_dwell1
+let change3 = abs(amp3_dwell2 - (amp3_dwell1 + amp3_dwell3) / 2) / amp3_dwell2
+let step1 = max(abs(per1_dwell0 - per1_dwell1), abs(per1_dwell3 - per1_dwell2)) / per1_dwell0
+let step2 = max(abs(per2_dwell1 - per2_dwell0), abs(per2_dwell1 - per2_dwell2)) / per2_dwell1
+let step3 = max(abs(per3_dwell2 - per3_dwell1), abs(per3_dwell2 - per3_dwell3)) / per3_dwell2
+let deselected_apart_pct = 100 * max(apart1, max(apart2, apart3))
 let amplitude_change_pct = 100 * max(change1, max(change2, change3))
 let freq_step_pct = 100 * max(step1, max(step2, step3))
+print deselected_apart_pct
+if deselected_apart_pct <= 0.3
+  print amplitude_change_pct
+else
+  echo "a tank's deselected readings differ by more than 0.3%: no amplitude change"
+end
 
 * selected frequencies and tank amplitudes, for information
-let freq1_mhz = 5e-6 / per1_dwell1
-let freq2_mhz = 5e-6 / per2_dwell2
-let freq3_mhz = 5e-6 / per3_dwell3
-let tank1_vpp = amp1_dwell1
-let tank2_vpp = amp2_dwell2
-let tank3_vpp = amp3_dwell3
+let freq1_mhz = 3e-6 / per1_dwell0
+let freq2_mhz = 3e-6 / per2_dwell1
+let freq3_mhz = 3e-6 / per3_dwell2
+let tank1_vpp = selected1
+let tank2_vpp = amp2_dwell1
+let tank3_vpp = amp3_dwell2
 
 * oscillator currents in the last dwell
-meas tran osc1_current avg i(vosc1) from=18n to=20n
-meas tran osc2_current avg i(vosc2) from=18n to=20n
-meas tran osc3_current avg i(vosc3) from=18n to=20n
+meas tran osc1_current avg i(vosc1) from=29.5n to=30.5n
+meas tran osc2_current avg i(vosc2) from=29.5n to=30.5n
+meas tran osc3_current avg i(vosc3) from=29.5n to=30.5n
 let osc1_ma = -1e3 * osc1_current
 let osc2_ma = -1e3 * osc2_current
 let osc3_ma = -1e3 * osc3_current
 
-* gate edges, 10 to 90% of the supply
-* Each edge is looked for only after its own select edge, so RF ripple on a gate that
-* has just switched can't be taken for the next edge.
+* gate edges, 10 to 90% of the supply over ln 9
+* Each edge is found by its 50% crossing after its own select edge, and its 10 and 90%
+* crossings are the last one before that and the first one after. An on gate carries the
+* channel's ripple, which can cross 90% on its own before the edge. Band 2 is deselected
+* when cal_busy rises.
 meas tran vsupply find supply at=1n
 let low = 0.1 * vsupply
+let half = 0.5 * vsupply
 let high = 0.9 * vsupply
-meas tran edge1 trig v(xcore.xsw1.gate1_p) val=$&low rise=1 td=0.5n targ v(xcore.xsw1.gate1_p) val=$&high rise=1 td=0.5n
-meas tran edge2 trig v(xcore.xsw1.gate1_p) val=$&high fall=1 td=8n targ v(xcore.xsw1.gate1_p) val=$&low fall=1 td=8n
-meas tran edge3 trig v(xcore.xsw1.gate3) val=$&high fall=1 td=0.5n targ v(xcore.xsw1.gate3) val=$&low fall=1 td=0.5n
-meas tran edge4 trig v(xcore.xsw1.gate3) val=$&low rise=1 td=8n targ v(xcore.xsw1.gate3) val=$&high rise=1 td=8n
-meas tran edge5 trig v(xcore.xsw1.gate2) val=$&high fall=1 td=0.5n targ v(xcore.xsw1.gate2) val=$&low fall=1 td=0.5n
-meas tran edge6 trig v(xcore.xsw1.gate2) val=$&low rise=1 td=8n targ v(xcore.xsw1.gate2) val=$&high rise=1 td=8n
-meas tran edge7 trig v(xcore.xsw2.gate1_p) val=$&low rise=1 td=8n targ v(xcore.xsw2.gate1_p) val=$&high rise=1 td=8n
-meas tran edge8 trig v(xcore.xsw2.gate1_p) val=$&high fall=1 td=14n targ v(xcore.xsw2.gate1_p) val=$&low fall=1 td=14n
-meas tran edge9 trig v(xcore.xsw2.gate3) val=$&high fall=1 td=8n targ v(xcore.xsw2.gate3) val=$&low fall=1 td=8n
-meas tran edge10 trig v(xcore.xsw2.gate3) val=$&low rise=1 td=14n targ v(xcore.xsw2.gate3) val=$&high rise=1 td=14n
-meas tran edge11 trig v(xcore.xsw3.gate1_p) val=$&low rise=1 td=14n targ v(xcore.xsw3.gate1_p) val=$&high rise=1 td=14n
-meas tran edge12 trig v(xcore.xsw3.gate3) val=$&high fall=1 td=14n targ v(xcore.xsw3.gate3) val=$&low fall=1 td=14n
+meas tran edge1_mid when v(xcore.xsw1_gate1_p)=$&half fall=1 td=21.5n
+meas tran edge1_from when v(xcore.xsw1_gate1_p)=$&high fall=last from=21.5n to=$&edge1_mid
+meas tran edge1_to when v(xcore.xsw1_gate1_p)=$&low fall=1 td=$&edge1_mid
+let edge1 = edge1_to - edge1_from
+meas tran edge2_mid when v(xcore.xsw1_gate1_p)=$&half rise=1 td=27.5n
+meas tran edge2_from when v(xcore.xsw1_gate1_p)=$&low rise=last from=27.5n to=$&edge2_mid
+meas tran edge2_to when v(xcore.xsw1_gate1_p)=$&high rise=1 td=$&edge2_mid
+let edge2 = edge2_to - edge2_from
+meas tran edge3_mid when v(xcore.xsw1_gate3)=$&half rise=1 td=21.5n
+meas tran edge3_from when v(xcore.xsw1_gate3)=$&low rise=last from=21.5n to=$&edge3_mid
+meas tran edge3_to when v(xcore.xsw1_gate3)=$&high rise=1 td=$&edge3_mid
+let edge3 = edge3_to - edge3_from
+meas tran edge4_mid when v(xcore.xsw1_gate3)=$&half fall=1 td=27.5n
+meas tran edge4_from when v(xcore.xsw1_gate3)=$&high fall=last from=27.5n to=$&edge4_mid
+meas tran edge4_to when v(xcore.xsw1_gate3)=$&low fall=1 td=$&edge4_mid
+let edge4 = edge4_to - edge4_from
+meas tran edge5_mid when v(xcore.xsw1_gate2)=$&half rise=1 td=21.5n
+meas tran edge5_from when v(xcore.xsw1_gate2)=$&low rise=last from=21.5n to=$&edge5_mid
+meas tran edge5_to when v(xcore.xsw1_gate2)=$&high rise=1 td=$&edge5_mid
+let edge5 = edge5_to - edge5_from
+meas tran edge6_mid when v(xcore.xsw1_gate2)=$&half fall=1 td=27.5n
+meas tran edge6_from when v(xcore.xsw1_gate2)=$&high fall=last from=27.5n to=$&edge6_mid
+meas tran edge6_to when v(xcore.xsw1_gate2)=$&low fall=1 td=$&edge6_mid
+let edge6 = edge6_to - edge6_from
+meas tran edge7_mid when v(xcore.xsw2_gate1_p)=$&half rise=1 td=21.5n
+meas tran edge7_from when v(xcore.xsw2_gate1_p)=$&low rise=last from=21.5n to=$&edge7_mid
+meas tran edge7_to when v(xcore.xsw2_gate1_p)=$&high rise=1 td=$&edge7_mid
+let edge7 = edge7_to - edge7_from
+meas tran edge8_mid when v(xcore.xsw2_gate1_p)=$&half fall=1 td=24.5n
+meas tran edge8_from when v(xcore.xsw2_gate1_p)=$&high fall=last from=24.5n to=$&edge8_mid
+meas tran edge8_to when v(xcore.xsw2_gate1_p)=$&low fall=1 td=$&edge8_mid
+let edge8 = edge8_to - edge8_from
+meas tran edge9_mid when v(xcore.xsw2_gate3)=$&half fall=1 td=21.5n
+meas tran edge9_from when v(xcore.xsw2_gate3)=$&high fall=last from=21.5n to=$&edge9_mid
+meas tran edge9_to when v(xcore.xsw2_gate3)=$&low fall=1 td=$&edge9_mid
+let edge9 = edge9_to - edge9_from
+meas tran edge10_mid when v(xcore.xsw2_gate3)=$&half rise=1 td=24.5n
+meas tran edge10_from when v(xcore.xsw2_gate3)=$&low rise=last from=24.5n to=$&edge10_mid
+meas tran edge10_to when v(xcore.xsw2_gate3)=$&high rise=1 td=$&edge10_mid
+let edge10 = edge10_to - edge10_from
+meas tran edge11_mid when v(xcore.xsw3_gate1_p)=$&half rise=1 td=24.5n
+meas tran edge11_from when v(xcore.xsw3_gate1_p)=$&low rise=last from=24.5n to=$&edge11_mid
+meas tran edge11_to when v(xcore.xsw3_gate1_p)=$&high rise=1 td=$&edge11_mid
+let edge11 = edge11_to - edge11_from
+meas tran edge12_mid when v(xcore.xsw3_gate3)=$&half fall=1 td=24.5n
+meas tran edge12_from when v(xcore.xsw3_gate3)=$&high fall=last from=24.5n to=$&edge12_mid
+meas tran edge12_to when v(xcore.xsw3_gate3)=$&low fall=1 td=$&edge12_mid
+let edge12 = edge12_to - edge12_from
 let gate_tau_ps = 1e12 * max(edge1, max(edge2, max(edge3, max(edge4, max(edge5, max(edge6, max(edge7, max(edge8, max(edge9, max(edge10, max(edge11, edge12))))))))))) / ln(9)
 
-print amplitude_change_pct freq_step_pct gate_tau_ps
+print freq_step_pct gate_tau_ps
 print freq1_mhz freq2_mhz freq3_mhz tank1_vpp tank2_vpp tank3_vpp osc1_ma osc2_ma osc3_ma
 .endc
 .end

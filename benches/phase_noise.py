@@ -1,13 +1,15 @@
 """Phase noise estimate of each oscillator at 1 MHz offset, from the noise bench's records.
 
-Leeson's expression, with the tank's noise factor F read from .noise at the balanced operating
-point as the ratio of all the noise at the tank to the noise of the coil's own loss:
+Leeson's expression as Lee and Hajimiri give it ("Oscillator phase noise: a tutorial", Leeson's model),
+with the tank's noise factor F read from .noise at the balanced operating point as the ratio of all the
+noise at the tank to the noise of the coil's own loss:
 
-    L(df) = 10 log10(F k T / (2 Ps) (f / (2 Q df))^2),  Ps = (Vpp / 2)^2 / (2 Rp),  Rp = (w L)^2 / Rs
+    L(df) = 10 log10(2 F k T / Ps (f / (2 Q df))^2),  Ps = (Vpp / 2)^2 / (2 Rp),  Rp = (w L)^2 / Rs
 
-Rs is the coil's series loss, which gives Q = 10 at its band centre. The loaded Q is taken as the
-coil's own at the running frequency, and the pair's noise at its balanced point is more than it
-gives while it switches, so the estimate errs high.
+Rs is the coil's series loss, which gives Q = 10 at its band centre. The loaded Q is taken as the coil's
+own at the running frequency, and the tail's noise, which the switching pair turns into phase noise, is
+left out. Both make the estimate read low. The pair's noise at its balanced point is more than it gives
+while it switches, which makes it read high, so the estimate is no bound either way.
 """
 
 import math
@@ -37,7 +39,7 @@ def leeson_dbc(factor, kelvin, hertz, vpp, inductance, centre, offset=OFFSET):
     parallel = reactance ** 2 / series
     power = (vpp / 2) ** 2 / (2 * parallel)
     quality = reactance / series
-    return 10 * math.log10(factor * BOLTZMANN * kelvin / (2 * power) * (hertz / (2 * quality * offset)) ** 2)
+    return 10 * math.log10(2 * factor * BOLTZMANN * kelvin / power * (hertz / (2 * quality * offset)) ** 2)
 
 
 def noise_factor(record, band, hertz):

@@ -19,11 +19,12 @@ def uneven_time(stop, step=2e-12, seed=11):
     return numpy.concatenate([[0.0], numpy.cumsum(step * (0.5 + generator.random(int(stop / step))))])
 
 
-def core_run(swings, levels, stop=45.5e-9):
+def core_run(swings, levels, stop=45.5e-9, drives=None):
     """A core-bench record: each band selected in its dwell at the given differential peak to peak (V),
-    with the others leaking at the given levels (dBc)."""
+    with the others leaking at the given levels (dBc), and each drive at the given amplitude a side (V)."""
     time = uneven_time(stop)
     lo = numpy.zeros_like(time)
+    drives = drives or {1: 0.7, 2: 0.6, 3: 0.5}
     bounds = [(1, 0.0, 15e-9), (2, 15e-9, 30e-9), (3, 30e-9, stop)]
     for selected, start, end in bounds:
         inside = (time >= start) & (time < end)
@@ -32,7 +33,12 @@ def core_run(swings, levels, stop=45.5e-9):
             if band != selected:
                 amplitude *= 10 ** (levels[(selected, band)] / 20)
             lo[inside] += amplitude * numpy.sin(2 * math.pi * hertz * time[inside] + 0.4 * band)
-    return {"time": time, "lo": lo}
+    found = {"time": time, "lo": lo}
+    for band, hertz in core.CARRIERS.items():
+        positive = 1.8 + drives[band] * numpy.sin(2 * math.pi * hertz * time)
+        negative = 1.8 - drives[band] * numpy.sin(2 * math.pi * hertz * time)
+        found[f"drive{band}"] = positive - negative
+    return found
 
 
 LEVELS = {(1, 2): -31, (1, 3): -44, (2, 1): -38, (2, 3): -29, (3, 1): -47, (3, 2): -35}
@@ -76,15 +82,65 @@ def test_empty_figures_fail():
         core.worst_spur([])
 
 
-def test_missing_record_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def test_missing_records_fail(tmp_path):
     with pytest.raises(waves.MeasureError):
-        core.main()
+        core.read_tanks(str(tmp_path))
+    with pytest.raises(waves.MeasureError):
+        core.read_driven(str(tmp_path))
 
 
-def test_garbled_record_fails(tmp_path, monkeypatch):
+def test_garbled_records_fail(tmp_path):
     with open(os.path.join(CASES, "garbled_row.txt")) as source:
-        (tmp_path / "core.txt").write_text(source.read())
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        text = source.read()
+    (tmp_path / "core.txt").write_text(text)
+    (tmp_path / "tanks.txt").write_text(text)
     with pytest.raises(waves.MeasureError):
-        core.main()
+        core.read_tanks(str(tmp_path))
+    with pytest.raises(waves.MeasureError):
+        core.read_driven(str(tmp_path))
+
+
+# the drive from the oscillators' swing
+
+def tank_record(peaks, stop=14.5e-9):
+    """An oscillator-run record with each tank at its carrier and the given differential peak to peak (V)."""
+    time = uneven_time(stop, seed=5)
+    found = {"time": time}
+    for band, hertz in core.CARRIERS.items():
+        found[f"tank{band}"] = peaks[band] / 2 * numpy.sin(2 * math.pi * hertz * time + 0.7 * band)
+    return found
+
+
+def test_tank_swings_are_differential_peak_to_peak():
+    found = core.tank_swings(tank_record({1: 2.9, 2: 2.6, 3: 2.35}))
+    assert found == {1: pytest.approx(2.9, rel=2e-3), 2: pytest.approx(2.6, rel=2e-3), 3: pytest.approx(2.35, rel=2e-3)}
+
+
+def test_drive_is_a_quarter_of_the_differential_swing_a_side():
+    # 2.4 V pp differential is 1.2 V pp a side, an amplitude of 0.6 V a side
+    assert core.drive_amplitude(2.4) == pytest.approx(0.6)
+    with pytest.raises(waves.MeasureError):
+        core.drive_amplitude(0.0)
+
+
+def test_applied_drive_must_give_back_the_tank_swing():
+    tanks = {1: 2.8, 2: 2.4, 3: 2.0}
+    right = {band: core.drive_amplitude(swing) for band, swing in tanks.items()}
+    core.check_drive(core_run({1: 0.5, 2: 0.5, 3: 0.5}, LEVELS, drives=right), tanks)
+    for wrong in ({band: 2 * amplitude for band, amplitude in right.items()},
+                  {band: amplitude / 2 for band, amplitude in right.items()},
+                  {**right, 3: 1.01 * right[3]}):
+        with pytest.raises(waves.MeasureError):
+            core.check_drive(core_run({1: 0.5, 2: 0.5, 3: 0.5}, LEVELS, drives=wrong), tanks)
+
+
+def test_short_oscillator_run_fails():
+    with pytest.raises(waves.MeasureError):
+        core.tank_swings(tank_record({1: 2.9, 2: 2.6, 3: 2.35}, stop=13e-9))
+
+
+def test_coils_come_from_the_generator():
+    lines = core.coil_lines()
+    assert [line.split()[0] for line in lines] == ["xcoil1", "xcoil2", "xcoil3"]
+    with pytest.raises(waves.MeasureError):
+        core.coil_lines(os.path.join(CASES, "model_two_coils.spice"))

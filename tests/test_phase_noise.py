@@ -16,9 +16,34 @@ def record():
     return waves.read_wrdata(os.path.join(CASES, "noise_record.txt"), NAMES, scale="frequency")
 
 
+BOLTZMANN = 1.380649e-23
+
+
+def tank_noise_dbc(factor, kelvin, hertz, vpp, inductance, centre, offset):
+    """Phase noise from the tank's own noise at the offset.
+
+    The coil's loss Rs = w0 L / 10 (w0 at its centre) is a noise voltage 4 k T Rs in series with the coil,
+    and the whole tank's noise is F times that. Near resonance the LC divider takes it to the tank as
+    w / (2 dw). Half of that noise is phase, against the carrier's mean square (Vpp / 2)^2 / 2.
+    """
+    series_loss = 2 * math.pi * centre * inductance / 10
+    noise = factor * 4 * BOLTZMANN * kelvin * series_loss * (hertz / (2 * offset)) ** 2
+    return 10 * math.log10(noise / 2 / ((vpp / 2) ** 2 / 2))
+
+
 def test_leeson_known_answer():
-    # band 1 at its centre: Rs = 5.693 ohm, Rp = 569.3 ohm, Ps = 0.55^2 / (2 Rp) = 0.2657 mW, Q = 10
-    assert phase_noise.leeson_dbc(3, 300, 3.432e9, 1.1, 2.64e-9, 3.432e9) == pytest.approx(-121.62, abs=0.02)
+    # F = 3, 300 K, 1.1 V pp differential on 2.64 nH at 3.432 GHz, 1 MHz offset, Q = 10:
+    # Rp = Q w0 L = 569.3 ohm, and the noise current 4 k T F / Rp = 8.73e-23 A^2/Hz into the tank's
+    # impedance at the offset, Rp w0 / (2 Q dw) = 9.77e4 ohm, gives 8.33e-13 V^2/Hz. Half of it is
+    # phase, over the carrier's mean square of 0.151 V^2: -115.60 dBc/Hz.
+    assert phase_noise.leeson_dbc(3, 300, 3.432e9, 1.1, 2.64e-9, 3.432e9) == pytest.approx(-115.60, abs=0.02)
+    assert tank_noise_dbc(3, 300, 3.432e9, 1.1, 2.64e-9, 3.432e9, 1e6) == pytest.approx(-115.60, abs=0.02)
+
+
+def test_leeson_off_its_centre():
+    # band 3's coil running 4% below its centre, and band 2's at its own
+    for case in ((5.5, 250, 4.31e9, 2.07, 1.56e-9, 4.488e9), (7.0, 358, 3.96e9, 2.3, 1.996e-9, 3.96e9)):
+        assert phase_noise.leeson_dbc(*case) == pytest.approx(tank_noise_dbc(*case, 1e6), abs=0.01)
 
 
 def test_leeson_scales():
