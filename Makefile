@@ -50,7 +50,7 @@ op:
 	$(PYTHON) scripts/op_table.py
 
 # the datasheet's curves from the top and iso benches at tt and the model bench at tt and the extreme
-# corners, and doc/hopcore.png from the layout
+# corners, and doc/hopcore.png and doc/lcvco.png from the layouts
 PLOT_CORNERS := tt ss_hot ff_cold
 plots: extract
 	signoff sim signoff/hopgen.toml top --corner tt --out build/plots/top
@@ -59,6 +59,7 @@ plots: extract
 	$(PYTHON) scripts/plots.py build/plots/top/spec/top/tt build/plots/iso/spec/iso/tt \
 		$(foreach corner,$(PLOT_CORNERS),build/plots/model_$(corner)/spec/model/$(corner))
 	$(PYTHON) scripts/layout_png.py
+	$(PYTHON) scripts/layout_png.py lcvco 500 1100
 
 # phase noise estimate of the three oscillators at every corner, for the datasheet
 noise: extract

@@ -10,7 +10,8 @@ xsink pref ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 
 
 * pfet mirror, 6.25 uA per 5 um finger
 xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xpvco nb_vco pref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* 60 uA for the oscillator tails, which keeps their swing at 1.62 V, 85 C with low resistors
+xpvco nb_vco pref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xppre nb_pre pref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * 25 uA for the level-shift diode
 xpshift shift pref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
@@ -30,9 +31,9 @@ xtrack6 track_5 track_6 vss sky130_fd_pr__res_high_po w=1.41 l=7.6
 xtrack7 track_6 vtrack vss sky130_fd_pr__res_high_po w=1.41 l=7.6
 xtrack8 vtrack track_8 vss sky130_fd_pr__res_high_po w=1.41 l=7.6
 xtrack9 track_8 vss vss sky130_fd_pr__res_high_po w=1.41 l=7.6
-* The shift diode's 25 uA is taken out of vtrack again here, so the tap carries no
-* net current and stays at 2/9 of vdd.
-xtrack_sink vtrack nb_vco vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The shift diode's 25 uA is taken out of vtrack again here, at nb_vco's 30 uA/um, so
+* the tap carries no net current and stays at 2/9 of vdd.
+xtrack_sink vtrack nb_vco vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * Diode and converter run at the same 12.5 uA/um with their sources at the same
 * level, so their gate-source voltages cancel and the string sees vtrack. At ss,
 * 1.62 V, -40 C the pfet diode leaves the converter only about 0.1 V of drain, and
@@ -61,7 +62,7 @@ xpbuf nb_buf ptrack vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=60 nf=12 ad=8.7 as=1
 xpvbc vbc ptrack vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * mirror gate diodes
-* 50 uA at 25 uA/um
+* 60 uA at 30 uA/um, which sets the oscillator tails
 xdvco nb_vco nb_vco vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 50 uA at 25 uA/um
 xdpre nb_pre nb_pre vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

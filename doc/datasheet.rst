@@ -9,9 +9,10 @@ tolerates 1% of carrier error, so no PLL is needed: a calibration FSM sets each 
 capacitor bank at start-up by counting a divide-by-32 prescaler against the 66 MHz reference.
 
 The IP is built from kit devices of the sky130A PDK. The switches, the combiner and the follower form
-one drawn cell (hopcore, 28 576 um²). The oscillators, the bias and the prescaler are transistor-level
-schematics with estimated wire loads, and the coils are off-core lumped models with a Q of 10. The
-calibration logic (hopcal) is synthesisable SystemVerilog, placed and routed on sky130hd.
+one drawn cell (hopcore, 28 576 um²), and the oscillator is a second drawn cell (lcvco, 11 498 um²),
+used three times. The bias and the prescaler are transistor-level schematics with estimated wire loads,
+and the coils are off-core lumped models with a Q of 10. The calibration logic (hopcal) is synthesisable
+SystemVerilog, placed and routed on sky130hd.
 
 Block diagram
 -------------
@@ -93,7 +94,8 @@ Pins
      - digital
      - out
      - 0 to vdd
-     - high when a band's end code misses its target count by more than 1%
+     - high when a band's end code misses its target count by more than 1%, or when a band's count
+       never came back (that band is then left at code 13)
 
 Operating conditions
 --------------------
@@ -126,6 +128,14 @@ Operating conditions
      - 100
      -
 
+The kit specifies its 1.8 V devices from 0 to 1.95 V across any two terminals. At the specification's
+highest supply of 1.98 V every device across the supply is therefore 30 mV beyond that range, which the
+design cannot avoid with 1.8 V devices. Every device on a tank, bank, tap or lo node stays within
+1.95 V at every corner (row stress). The second ratings row, that no device anywhere sees more than
+1.95 V or the supply, whichever is higher, is not met: the prescaler's TSPC stages, a bank's on-gates
+at a code step, the idle cal_sel inputs and, at 1.98 V, fast logic edges go beyond it (Device voltage
+below).
+
 Unless a row says otherwise, the default conditions are the typical corner (tt devices, vdd 1.8 V,
 27 C, typical resistors and capacitors), ibias from a pfet mirror of kit devices, selects with 100 ps
 edges through 1 kohm, and lo loaded by an AC-coupled switching quad of kit devices with its own replica
@@ -133,6 +143,12 @@ bias plus 15 fF a side of wire.
 
 Using the IP
 ------------
+
+At power-up, vdd and ibias must be settled before rst_n rises, and vbs with them. vbs is a divider with
+its bypass and settles with a time constant of about 0.13 us, so we ask for 1 us from a settled supply
+and reference to the rising edge of rst_n. If rst_n rises earlier, calibration counts a prescaler that
+is not yet running: each such band keeps its reset code, cal_fault rises, and the radio should raise
+recal.
 
 After rst_n rises, hopcal raises cal_busy and pre_en and calibrates the three oscillators in turn, band 1
 first. For each band it selects that oscillator through cal_sel, searches its code MSB first with five
@@ -145,11 +161,16 @@ The radio selects a band by raising exactly one of sel1 to sel3, and must hold a
 cal_busy is high (the switch drivers ignore them then anyway). A hop is an exchange of selects, and the
 carrier settles within 2 ns of the new select's edge.
 
-A rising edge on recal restarts calibration from band 1. A count still in flight, window open or not, is
-waited for and discarded first, so it is never taken as a result of the new run. cal_fault rises when a
-band's end code misses its target by more than 1% (more than 4, 4 and 5 counts), which means that the
-bank cannot reach that carrier at this corner. The code is then left at the end of the range nearest
-the carrier.
+A rising edge on recal restarts calibration from band 1 at once. The counter is cleared before every
+window, so a count still in flight is dropped and never taken as a result of the new run. cal_fault
+rises when a band's end code misses its target by more than 1% (more than 4, 4 and 5 counts), which
+means that the bank cannot reach that carrier at this corner. The code is then left at the end of the
+range nearest the carrier.
+
+cal_fault also rises when a band's count has not come back 64 reference cycles after its window
+closed, as with a prescaler that is stopped or never started. That band keeps code 13 and calibration
+goes on, so cal_done always rises. With a dead prescaler that is about 15 us after reset or recal, with
+all three codes at 13 and cal_fault high.
 
 Electrical characteristics
 --------------------------
@@ -340,11 +361,15 @@ Phase noise
 ngspice has no periodic noise analysis and its devices are silent in transient, so the phase noise is
 an estimate. The noise bench reads each tank's noise factor from .noise at the balanced operating point,
 as the ratio of all the noise at the tank to that of the coil's own loss, and puts it into Leeson's
-expression with the tank's running frequency and swing and the coil's Q of 10. The pair's noise at its
-balanced point is more than it gives while switching, so the estimate errs high.
+expression as Lee and Hajimiri give it ("Oscillator phase noise: a tutorial", the section on Leeson's
+model), L = 10 log10[(2 F k T / Ps) (w0 / (2 Q dw))^2], with the tank's running frequency and swing,
+Ps its mean-square voltage over Rp, and the coil's Q of 10. The estimate is no bound either way. The
+pair's noise at its balanced point is more than it gives while switching, which makes the figure high,
+but the loaded Q is taken as the coil's own and the tail's noise, which the switching pair turns into
+phase noise, is left out, which makes it low.
 
 Estimated single-sideband phase noise at 1 MHz offset, at code 13 with all three oscillators selected
-(``make noise``, the noise bench, extracted core with schematic oscillators):
+(the noise bench, ``signoff sim`` at each corner, extracted oscillators and core):
 
 .. list-table::
    :header-rows: 1
@@ -355,31 +380,31 @@ Estimated single-sideband phase noise at 1 MHz offset, at code 13 with all three
      - Band 3 (dBc/Hz)
      - Noise factor F, bands 1 to 3
    * - tt
-     - -125.3
-     - -124.1
-     - -123.0
-     - 7.6, 6.7, 6.0
+     - -119.4
+     - -118.4
+     - -117.5
+     - 7.7, 6.8, 6.1
    * - ss_cold
-     - -125.8
-     - -124.6
-     - -123.4
-     - 7.6, 6.6, 5.9
+     - -120.2
+     - -119.2
+     - -118.2
+     - 7.6, 6.7, 6.0
    * - ss_hot
-     - -123.9
-     - -122.6
-     - -121.3
+     - -118.3
+     - -117.1
+     - -115.9
      - 6.9, 6.1, 5.5
    * - ff_cold
-     - -125.9
-     - -124.8
-     - -123.8
-     - 10.6, 9.1, 8.0
+     - -119.7
+     - -118.9
+     - -118.1
+     - 10.7, 9.2, 8.1
 
 Current of each block
 ---------------------
 
-At tt, from the operating-point run (``make op``, schematic transistors, ``doc/operating_point.rst``), and the
-prescaler from its bench in the CI run.
+At tt, from the operating-point run (``make op``, ``doc/operating_point.rst``), made before the
+oscillator was drawn and not run again since, and the prescaler from its bench in the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -423,16 +448,20 @@ Unselected carrier
    The figure is the worst of these in dB against the selected carrier.
 
 Amplitude change
-   The differential peak to peak of each tank over the last 2 ns of a dwell in which it is selected,
-   against the dwells in which it is not.
+   After the start-up run at code 31, which serves as the lead-in, the code steps to 13 and bands 1, 2, 3
+   and 1 are selected in dwells ending at 21.5, 24.5, 27.5 and 30.5 ns. Each tank's differential peak to
+   peak over the last 1 ns of the dwell in which it is selected is compared with the mean of two
+   deselected readings placed symmetrically about it in time. No figure is given when those two differ
+   by more than 0.3%, because the tank would still be settling.
 
 Start-up
    The time for every tank at code 31, with every switch off, to grow from 1 mV of imbalance to 90% of
    its settled swing.
 
 Gate time constant
-   The slowest of the M1, M3 and M2 gate edges, each 10 to 90% of the supply over ln 9, looked for only
-   after its own select edge.
+   The slowest of the M1, M3 and M2 gate edges, each 10 to 90% of the supply over ln 9. Each edge is
+   found by its 50% crossing after its own select edge, and its 10 and 90% crossings are the last before
+   and the first after that, so ripple on an on gate is not taken for an edge.
 
 Supply power
    The mean of vdd times its current over the last 4 ns of the hop run's first dwell, band 1 selected
@@ -440,7 +469,8 @@ Supply power
 
 Prescaler ratio
    Input sinusoids of 0.075 V a side about 0.6 V (300 mV pp differential) through 100 ohm a side. The
-   ratio is 128 input periods against 4 output periods, after 5 ns of settling.
+   ratio is 64 input periods against 2 output periods, after 5 ns of settling, so one lost or extra
+   input edge reads as 31.5 or 32.5.
 
 Bank step, spread and drift
    The three oscillators selected side by side, at every code, each read at its own tank. The step is the
@@ -455,8 +485,11 @@ Model agreement and calibration
    at the end codes.
 
 Device voltage
-   The worst voltage between any two terminals of every device on a tank, a bank node, a tap or lo, over
-   a run at codes 0 and 31.
+   The stress bench flattens the netlist that it simulates and reads every MOSFET of the generator over
+   a run with the prescaler running at code 0 and each band selected in turn, then with the prescaler
+   off at code 31 and the bands selected again. Row stress is the worst voltage between any two
+   terminals of a device with a terminal on a tank, a bank node, a tap or lo. Row stress_anywhere is the
+   worst of that voltage less the higher of 1.95 V and the supply, over every device.
 
 Curves
 ------

@@ -200,7 +200,7 @@ Review of the landed specification
 The landing that built the whole specification was read again by kind (benches and measurements,
 circuits, logic with its model and flow), with short reruns of what reading could not settle and the
 locked rows run at six held-out combinations inside the specification's ranges with 24 mismatch samples.
-Findings 22 to 34 are its result.
+Findings 22 to 35 are its result.
 
 .. list-table::
    :header-rows: 1
@@ -240,4 +240,79 @@ Findings 22 to 34 are its result.
      - low
      - The codes are read half a reference cycle after cal_done rises.
      - Row cal_error.
+   * - 26
+     - The phase noise estimate used F k T / (2 Ps) where Leeson's expression, as given by Lee and
+       Hajimiri ("Oscillator phase noise: a tutorial", the section on Leeson's model), has 2 F k T / Ps.
+       F = 3, 300 K, 1.1 V pp on 2.64 nH at 3.432 GHz and 1 MHz gave -121.62 against -115.60 dBc/Hz, and
+       the test repeated the code's formula.
+     - medium
+     - Constant corrected. The test takes its answer from the coil's noise current through the tank's
+       impedance at the offset, half of it as phase, over the mean-square carrier.
+     - tests/test_phase_noise.py; the noise bench at every corner (``make noise``).
+   * - 27
+     - The osc bench started every tank from 1 mV and read 2 ns windows while every tank was still losing
+       swing: at tt band 2, deselected all along, fell 1.46% from its first window to its last.
+     - medium
+     - The start-up at code 31 doubles as the lead-in. Dwells of bands 1, 2, 3 and 1 at code 13 are read
+       from 20.5 ns, each selected reading against the mean of two deselected readings placed
+       symmetrically, with no figure when those two differ by more than 0.3%. Gate edges are taken about
+       their 50% crossing.
+     - Rows amplitude_change, amplitude_change_mismatch, startup and gate_rc; fault narrow_input_shunt.
+   * - 28
+     - At 1.98 V every device across the supply sees 1.98 V, and the stress bench read only the devices on
+       the RF nodes, from a hand list. The datasheet said that none exceeds 1.95 V.
+     - medium
+     - The bench flattens the netlist that it simulates and reads every MOSFET of the generator, with the
+       prescaler running and then off. A second row holds V - max(1.95 V, vdd) at or below 0, and the
+       datasheet states the 30 mV beyond the kit's range. The TSPC stages, the bank's on-gates at a code
+       step, the idle cal_sel inputs and fast logic edges at 1.98 V still exceed it, and the row is open.
+     - Rows stress and stress_anywhere at every corner and at the four 1.98 V crossings;
+       tests/test_stress.py.
+   * - 29
+     - The schematic oscillators, bias and prescaler carried no wire loads, and no simulation carried the
+       junction of an isolated p-well to its deep n-well (about 29 fF on each lo side).
+     - medium
+     - The oscillator is simulated from its extraction. The prescaler and bias carry estimated wire loads
+       on their inner nets and lines until they are drawn, and every run adds the core's and the
+       oscillator pairs' well junctions with their drawn area and perimeter.
+     - Every row, on the extractions.
+   * - 30
+     - rst_n released before ibias is there: every count is 0 and every band ends at code 0.
+     - low
+     - The datasheet gives the power-up order, and the watchdog makes a dead prescaler visible as
+       cal_fault.
+     - Datasheet; fsm bench case dead_from_reset.
+   * - 31
+     - The core bench drove each input with tank swings typed in from older runs, keyed on supply and
+       temperature alone, so at ss_hot it drove with another corner's swing.
+     - low
+     - A first run of the three oscillators (merged extraction, code 13) at the same corner sets each
+       drive to a quarter of the measured differential swing a side, and the applied drive is checked
+       against that swing.
+     - hopcore row isolation; tests/test_core.py.
+   * - 32
+     - The narrow input shunt's fault header explained the wrong mechanism (a lighter load when
+       deselected).
+     - low
+     - Header corrected: the narrow M3 leaves more resistance in series with the tap, so more loss when
+       the branch is off and a lower deselected swing.
+     - The fault's run.
+   * - 33
+     - The drawn blocks would take CI to about 175 to 185 CPU minutes, against 150.
+     - high
+     - The prescaler bench counts two output periods against 64 input periods (a lost edge reads 31.5),
+       the osc bench is one run, and each drawn block is extracted with its fingers merged.
+     - The README's CPU table of the whole run.
+   * - 34
+     - The 1 ns period row missed at ss_cold (2.15% against the 2% stretch aim), with no run to its cause.
+     - low
+     - Per-cycle periods after a hop show the tank settled within 0.7 ns and the switch output's phase
+       still drifting; the row now holds at every corner.
+     - Row hop_period_1ns; the failure note of the miss.
+   * - 35
+     - Held-out combinations inside the specification's ranges gave a least swing of 345 mV pp against
+       420 at the locked corners.
+     - low
+     - The drawn oscillator is sized for the whole range, and the swing is read on the extractions.
+     - Row swing; the crossed record.
 

@@ -57,8 +57,15 @@ Model at the edge of its agreement at ss_cold
 Period 1 ns after a hop over the stretch aim
    After the combiner pairs were interdigitated, the capacitors split into units and the bank re-sized,
    the worst period error 1 ns after a hop rose from 1.85% (at ss_hot) to 2.15% at ss_cold, against the
-   2% of the stretch row. The extraction after the layout changes holds about 5 fF more on each combiner
-   output. The cause was not isolated by a run, and the row, a stretch row, is left as it is.
+   2% of the stretch row. A run of the top bench at ss_cold at that commit (6f1f57d) gives 2.15% again,
+   and the present design gives 0.94% there. Runs without the lo junctions and without the vbs junction
+   give 0.93% and 0.94%, so neither moved it. Reading each cycle's period after a hop to band 3 shows
+   where the error comes from: the tank's period is within 0.12% of its settled value 0.67 ns after the
+   select edge, while the switch output (M1's drain, differential) is still 1.1% long at 0.88 ns and
+   0.8% at 1.1 ns, and lo follows it. The phase through the switch drifts as the channel's common mode,
+   kicked by the gate edge, recovers through the bias resistors. Which of the other changes since (the
+   oscillator's extraction, the pair wells, the estimated leads and bias lines) took it below 2% was not
+   isolated. The row now holds at every corner.
 
 Buffer and bias
 ---------------
@@ -178,6 +185,15 @@ Swing below 300 mV pp at ss, 1.62 V, 85 C with low resistors
    current-limited at 1.62 V and 85 C, and the low-cap corner shrinks the 75 fF taps but not the switch
    node's junctions. The oscillator tails are now 4 mA and the taps 90 fF.
 
+Swing below 345 mV pp at ss, 1.62 V, 85 C with low resistors
+   With the oscillators drawn, the whole generator gave 328 mV pp at that crossing (348 before), below
+   the 345 mV pp that the held-out combinations left at the locked corners' margin. The tank swing is
+   current-limited there, so the oscillator tails now take 20% more (nb_vco at 30 uA/um, 4.7 mA a tail
+   at tt): 342.8 mV pp with 10% more, 358.4 mV pp with 20%. The bias's track sink, which mirrors nb_vco,
+   is narrower to keep taking exactly the shift diode's 25 uA. Power at tt rose from 39.5 to 42 mW, and
+   the worst tank-side device voltage at ff_cold from 1.76 to 1.86 V. With the larger swing the carriers
+   at tt fell by 0.25%, and the fixed capacitor is 1% smaller again to keep code 13 nearest.
+
 Carriers off centre at code 13 after the retune
    The larger taps and tank swing pulled code 13 down by 1.1%, 0.85% and 0.53% in bands 1 to 3 at tt. The
    shift differs by band, so the coils were retuned, not the fixed cap: 2.64, 1.996 and 1.56 nH put all
@@ -246,6 +262,37 @@ Setup slack of hopcal at ss_n40C_1v60
 End codes read on the edge that writes them
    The model bench read the codes on the cal_done edge, which also writes band 3's end code. With the
    routed netlist it printed 14 where RTL printed 13. It now reads them half a reference cycle later.
+
+Devices beyond the supply
+-------------------------
+
+Prescaler nodes beyond both rails
+   With the prescaler running, clk3 drives the dynamic nodes a, b and x of the TSPC stages above vdd and
+   below ground, by the channel charge of the clocked devices as they turn off and by their overlap
+   capacitance. xtspc1's xn2 sees 2.08 V from b to a at tt (1.80 V supply) and 2.30 V at ff_cold (prescaler
+   bench at 4.94 GHz: b reaches 2.20 V and a -0.21 V). Three attempts, each at ff_cold and tt with the
+   division checked at ss_hot: 3, 6 and 10 fF more on every dynamic node gave 2.21, 2.15 and 2.12 V at
+   ff_cold; a last converter inverter of half and a quarter its width, for slower clk3 edges, gave 2.25 and
+   2.21 V; clocked devices of half their width gave 2.22 V, and 1.92 V at tt with 6 fF more on each node,
+   still 2.11 V at ff_cold. None is in the design. The row stress_anywhere stays open.
+
+Bank gates below ground at a code step
+   When every bit of a bank turns on together, on0 and on1 fall to -0.26 V at tt (-0.34 V at ss_cold) for
+   about 0.2 ns, and the pfet of the on-gate inverter sees 2.06 V from drain to body. Not mended.
+
+Calibration selects pulled below ground
+   The idle cal_sel inputs, held low through 1 kohm, dip 0.18 V (tt) to 0.20 V (ff_cold) below ground at
+   every select edge, so the select NAND's devices see vdd plus that. Not mended.
+
+Static logic edges beyond the supply at 1.98 V
+   At ff_cold the converter's inverters, the output buffer, the switch drivers and the limiter's input pair
+   (lo coupled below ground while the prescaler is off) see 2.05 to 2.10 V, because fast CMOS edges
+   overshoot the rails by 50 to 120 mV through the gate-drain capacitance. The second ratings row allows
+   no excursion beyond the rails at 1.98 V, so it fails there on these devices too.
+
+Stress bench lost its nodes
+   When lcvco brought out its tail, the stress bench's hand list of nodes no longer matched the netlist
+   and the bench stopped. It now flattens the netlist that it simulates and finds every MOSFET itself.
 
 Parasitics
 ----------

@@ -15,8 +15,8 @@ set pair_w 6
 set tail_nf 16
 set tail_w 9
 # fixed capacitor: unit width and length of each half's two by two units
-set fixed_w 4.86
-set fixed_l 5.07
+set fixed_w 4.84
+set fixed_l 5.04
 # bank MIM units, 3.54 um long: width, columns and rows of each side's array, by bit
 set unit_l 3.54
 set units {

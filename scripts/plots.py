@@ -38,7 +38,7 @@ def hop(folder):
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time from the select edge (ns)")
     axes[1].legend(loc="right", fontsize=8)
-    axes[0].set_title("Hop from band 3 to band 1, tt, extracted core", fontsize=10)
+    axes[0].set_title("Hop from band 3 to band 1, tt, extracted oscillators and core", fontsize=10)
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc/hop.png"), dpi=80)
 
@@ -55,7 +55,7 @@ def spectrum(folder):
                      linewidth=0.8)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("lo amplitude (dBV)")
-    axes.set_title(f"Output spectrum, band {selected} selected at code 13, tt, extracted core", fontsize=10)
+    axes.set_title(f"Output spectrum, band {selected} selected at code 13, tt, extracted oscillators and core", fontsize=10)
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc/spectrum.png"), dpi=80)
 
@@ -103,7 +103,7 @@ def frequency_code(folders):
         axes.axhline(carrier, color="grey", linestyle=":", linewidth=0.8)
     axes.set_xlabel("bank code")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Oscillator frequency against code, selected, extracted core", fontsize=10)
+    axes.set_title("Oscillator frequency against code, selected, extracted oscillators and core", fontsize=10)
     axes.legend(fontsize=7, ncol=3, loc="upper right")
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc/frequency_code.png"), dpi=80)
