@@ -2,6 +2,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+SHELL := /bin/bash
 
 .PHONY: setup test unit layout extract signoff top op plots noise crossed clean
 
@@ -33,8 +34,12 @@ extract: layout
 		$(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; \
 	done
 
+# each configuration's time on the clock and in CPU, for the README
 signoff:
-	@status=0; for config in $(SIGNED); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(SIGNED); do \
+		TIMEFORMAT="$$config: %R s on the clock, %U s user and %S s system"; \
+		time signoff run $$config || status=1; \
+	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # the whole generator at the typical corner

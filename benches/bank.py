@@ -23,19 +23,10 @@ def netlist(title, environment, codes, kicks):
              *(f'.include "{ROOT}/{name}"' for name in ("circuits/hopgen.spice", "circuits/hopswitch.spice",
                                                        "circuits/combiner.spice", "circuits/bias.spice",
                                                        "benches/reference_current.spice")))
-    deck.add(".options klu", "vdd vdd 0 {vdd}", "xref vdd ibias reference_current",
-             "xbias vdd 0 ibias nb_vco nb_buf nb_pre vbs vbc bias")
-    deck.add(*(line for line, _ in model.coils().values()))
-    vdd = float(environment["SIGNOFF_VDD"])
-    for band in BANDS:
-        bits = " ".join(f"code{band}_{bit}" for bit in range(BITS))
-        deck.add(f"xvco{band} vdd 0 tank{band}_p tank{band}_n vtail{band} nb_vco {bits} lcvco")
-        for bit in range(BITS):
-            deck.add(f"vb{band}{bit} b{band}{bit} 0 {vdd * (codes[band] >> bit & 1):g}",
-                     f"rc{band}{bit} b{band}{bit} code{band}_{bit} 1k")
-        deck.add(f"ikick{band} tank{band}_n tank{band}_p pwl(0 {kicks[band]:.6g} 1p 0)")
+    model.add_oscillators(deck, environment, codes, kicks)
 
-        # switch selected through its select pin, as the radio drives it
+    # each switch selected through its select pin, as the radio drives it
+    for band in BANDS:
         deck.add(f"xsw{band} vdd 0 feed{band}_p feed{band}_n out{band}_p out{band}_n sel{band} cal_sel{band} cal_busy vbs"
                  " hopswitch",
                  f"vs{band} s{band} 0 {{vdd}}", f"rs{band} s{band} sel{band} 1k", f"rcs{band} cal_sel{band} 0 1k")

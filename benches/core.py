@@ -2,12 +2,12 @@
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model  # noqa: E402
 import spur  # noqa: E402
 import waves  # noqa: E402
 
@@ -131,22 +131,6 @@ def driven_deck(environment, amplitudes):
     return "\n".join(lines) + "\n"
 
 
-def simulate(text, name, folder):
-    """Runs a deck with ngspice in folder; any error line or exit code fails."""
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as stream:
-        stream.write(text)
-    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as stream:
-        stream.write(log)
-    failed = [line for line in log.split("\n")
-              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode or failed:
-        raise waves.MeasureError(f"ngspice failed in {name}: {(failed or ['exit code %d' % done.returncode])[0]}")
-    return log
-
-
 # measurements
 
 def tank_swings(data, start=SWING_FROM, stop=OSCILLATOR_STOP):
@@ -202,14 +186,14 @@ def read_driven(folder):
 def main():
     environment = dict(os.environ)
     folder = environment["SIGNOFF_DIR"]
-    simulate(oscillator_deck(environment), "oscillators", folder)
+    model.simulate(oscillator_deck(environment), "oscillators", folder)
     tanks = read_tanks(folder)
     amplitudes = {band: drive_amplitude(tanks[band]) for band in BANDS}
     for band in BANDS:
         print(f"tank{band}_vpp = {tanks[band]:.4f}")
         print(f"drive{band}_v = {amplitudes[band]:.4f}")
 
-    simulate(driven_deck(environment, amplitudes), "driven", folder)
+    model.simulate(driven_deck(environment, amplitudes), "driven", folder)
     data = read_driven(folder)
     check_drive(data, tanks)
     found = swings(data)

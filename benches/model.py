@@ -67,15 +67,8 @@ class Lines:
         return "\n".join(self.lines) + "\n"
 
 
-def netlist(title, environment, selects, codes, kicks, quad=False):
-    """The oscillators with every load that they see in the generator: coils, bias, and the drawn core with
-    its feed wires and lo wires. The prescaler and its counter load are left out, because nothing of them
-    reaches a tank, and so is the mixer quad unless asked for. codes and kicks (A) are {band: value}, and
-    selects are source values."""
-    deck = Lines()
-    deck.add(f"* {title}", f'.include "{environment["SIGNOFF_HEADER"]}"', f'.include "{environment["SIGNOFF_NETLIST"]}"',
-             f'.include "{ROOT}/circuits/hopgen.spice"', f'.include "{ROOT}/benches/mixer_quad.spice"',
-             f'.include "{ROOT}/benches/reference_current.spice"')
+def add_oscillators(deck, environment, codes, kicks):
+    """The bias and the three oscillators on their coils at {band: code}, each tank kicked by kicks[band] (A)."""
     deck.add(".options klu", "vdd vdd 0 {vdd}", "xref vdd ibias reference_current",
              "xbias vdd 0 ibias nb_vco nb_buf nb_pre vbs vbc bias")
     deck.add(*(line for line, _ in coils().values()))
@@ -87,6 +80,18 @@ def netlist(title, environment, selects, codes, kicks, quad=False):
             deck.add(f"vb{band}{bit} b{band}{bit} 0 {vdd * (codes[band] >> bit & 1):g}",
                      f"rc{band}{bit} b{band}{bit} code{band}_{bit} 1k")
         deck.add(f"ikick{band} tank{band}_n tank{band}_p pwl(0 {kicks[band]:.6g} 1p 0)")
+
+
+def netlist(title, environment, selects, codes, kicks, quad=False):
+    """The oscillators with every load that they see in the generator: coils, bias, and the drawn core with
+    its feed wires and lo wires. The prescaler and its counter load are left out, because nothing of them
+    reaches a tank, and so is the mixer quad unless asked for. codes and kicks (A) are {band: value}, and
+    selects are source values."""
+    deck = Lines()
+    deck.add(f"* {title}", f'.include "{environment["SIGNOFF_HEADER"]}"', f'.include "{environment["SIGNOFF_NETLIST"]}"',
+             f'.include "{ROOT}/circuits/hopgen.spice"', f'.include "{ROOT}/benches/mixer_quad.spice"',
+             f'.include "{ROOT}/benches/reference_current.spice"')
+    add_oscillators(deck, environment, codes, kicks)
     deck.add("xcore vdd 0 feed1_p feed1_n feed2_p feed2_n feed3_p feed3_n sel1 sel2 sel3 cal_sel1 cal_sel2 cal_sel3",
              "+ cal_busy vbs vbc nb_buf lo_p lo_n hopcore",
              "xloads tank1_p tank1_n tank2_p tank2_n tank3_p tank3_n feed1_p feed1_n feed2_p feed2_n feed3_p feed3_n",

@@ -109,13 +109,21 @@ at the same corner, fits C0 to code 0, the bits to the one-hot codes and the pul
 the model with every code, and then lets the calibration logic calibrate the model from reset.
 
 `logic/hopcal.sv` is the calibration FSM on ref_clk with a 10-bit counter on div_out, a two-flop
-synchroniser for the count window and a toggle handshake for the result. Its bench (`benches/fsm_tb.sv`,
-run by `benches/fsm.py`) checks it around the model with targets at code 0, just past code 0, at code
-31, between codes and beyond the range for every band, and with recal raised in a count window, in the
-neighbour count, in settling and on each cycle between a window's close and its result. The reset test
+synchroniser for the count window, and a done flag that returns through a second synchroniser. The
+counter side is cleared from ref_clk before every window, so a late or missing count can never be taken
+as the result of a later window. Each count has a watchdog: a result that has not come back 64 reference
+cycles after its window closed leaves that band at code 13, raises cal_fault and lets calibration go on,
+so a dead prescaler ends calibration within about 15 us instead of holding cal_busy high for ever. Its
+bench (`benches/fsm_tb.sv`, run by `benches/fsm.py`) checks it around the model with targets at code 0,
+just past code 0, at code 31, between codes and beyond the range for every band, with recal raised in a
+count window, in the neighbour count, in settling and on each cycle between a window's close and its
+result, and with div_out dead from reset, stopping inside a window, stopping and resuming, recal during a
+dead count, and dead for three windows before a recal with div_out running. The reset test
 (`benches/reset_tb.sv`) fails on any unknown output. `benches/flow.py` takes hopcal through the stock
-OpenROAD flow on sky130hd (`flow/`) and times the routed design at the slow and fast corners with a 5%
-derate, with ref_clk at 15.15 ns and div_out at 6.0 ns. It has 641 cells on a 130 um square die.
+OpenROAD flow on sky130hd (`flow/`), repairs with three corners loaded and times the routed design at
+ss_n40C_1v60 and ss_100C_1v60 with maximum RC and ff_n40C_1v95 with minimum RC, with a 5% derate,
+ref_clk at 15.15 ns and div_out at 6.0 ns. sky130hd is slower cold than hot at 1.60 V, so the cold slow
+corner sets the setup slack. It has 633 cells on a 127 um square die.
 
 ## The drawn core
 
@@ -140,57 +148,88 @@ are mirror images: the taps are units of 3.17 by 3.17 um (22.5 fF) and the coupl
 `make layout` writes `build/layout/hopcore.gds`, and `make extract` matches it to the schematic
 (`circuits/hopcore.spice`) with `signoff extract` and merges each transistor's fingers into one device,
 keeping every capacitor (`scripts/merge_fingers.py`). The generator's benches simulate that merged
-netlist, so the estimated wire loads stay only on the core's outer ports: the tank feeds and lo.
+netlist, so estimated wire loads stay only on the leads between blocks (`port_loads` in
+`circuits/hopgen.spice`): the tank feeds, the tank pins to the coils and lo.
 
-The prescaler and the oscillators stay schematic, with estimated wire loads.
+Magic's extraction leaves out the junction between an isolated p-well and its deep n-well. Every run
+adds it for each drawn well, with its drawn area and perimeter, on the node the well is tied to: lo for
+the followers, vbs for the switches and the tail for each oscillator pair. We use the kit's junction model
+without its series resistor, which has the same capacitance: the resistive one puts a few pico-ohm in
+series with these wells and stops the oscillators' transient on a time step too small.
+
+## The drawn oscillator
+
+The oscillator, lcvco, is drawn by `layout/lcvco.tcl` from the kit's device generators, with the drawing
+procedures that it shares with the core in `layout/common.tcl`. It is one cell of 70.2 by 163.8 um, used
+three times, and its coil stays outside. The tank pins sit at the top on metal 5, on two buses that run
+down each side over the capacitor arrays, and the two tank halves are mirror images about the pair's
+axis. The cross-coupled pair is one row of sixteen fingers, interdigitated in units of two with a dummy
+finger at each end, in an isolated p-well on deep n-well tied to the tail and closed by an n-well ring
+at vdd. The fixed capacitor's two mirrored halves sit beside it and the tail below. The bank follows
+with bit 4 first: bit k has 2^k MIM units a side, in arrays either side of its switch on the axis. The
+bleed and park resistors, straight 0.35 um stripes in series, lie under the gate rail's 4.7 pF
+capacitor, and the bit inverters and the rail divider sit below that.
+
+![The drawn oscillator](doc/lcvco.png)
+
+`make extract` matches the cell to `circuits/lcvco.spice` and merges its fingers into
+`build/extracted/lcvco_merged.spice`, which every run of the generator uses. The wiring adds about 93 fF
+to each tank at code 0, so the fixed capacitor is sized on the extraction: the schematic oscillator alone
+now runs about 6% high. `signoff/lcvco.toml` holds bank_step on the bank bench (`benches/bank.py`): the
+extracted oscillator on each of the three coils, selected through its switch into the combiner, with the
+generator's lead loads and the well junction, at every code.
+
+The bias block and the prescaler are still schematics. Until they are drawn they carry estimated wire
+loads on their inner nets and on the bias lines to the blocks, at 0.1 fF/um.
 
 ## Crossed corners
 
 `make crossed` runs each block's shortest bench at nine crossings that no locked corner holds (ss and ff
 at the other supply and temperature end, each process with the opposite resistor and cap corner, and sf
-and fs at both ends) and writes `doc/crossed_corners.rst`, failures too. Three cases failed there and were
-mended, and each is now a row of `signoff/crossed.toml`, which CI runs: the prescaler (two limiter stages
-and a DC-coupled converter did not divide at the low-resistor crossings), its first divider's tail
-headroom, and the device voltages at the 1.98 V crossings. A fourth, the swing at ss, 1.62 V, 85 C with low
-resistors (240 mV pp on the whole generator), was mended with 4 mA oscillator tails and 90 fF taps. Its
-bench is the whole generator, which is too long for CI at a crossing, so it is recorded in
-`doc/crossed_corners.rst` and not held by a row.
+and fs at both ends) and writes `doc/crossed_corners.rst`, failures too. The cases that once failed
+there and were mended are rows of `signoff/crossed.toml`, which CI runs: the prescaler's ratio and its
+first divider's tail headroom at all nine, and the device voltages at the four 1.98 V crossings. The
+whole generator is too long for CI at a crossing, so it runs once in the record, at ss, 1.62 V, 85 C with
+low resistors, where its swing is least. @@CROSSED@@
 
 ## Running it
 
 The project needs the sky130A PDK under `$PDK_ROOT`, ngspice 45, Magic, Netgen, Icarus Verilog, Yosys,
-OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3 and `signoff`,
-the project's sign-off command, which is installed on the design machines. Its last line is the verdict,
-and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
-list (`signoff/pending`).
+OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3 with pip, GNU make, patch and `signoff`, the
+project's sign-off command, which is installed on the design machines. Its last line is the verdict, and
+only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list
+(`signoff/pending`). `make setup` installs the Python packages of `requirements.txt`.
 
-The tests, which CI runs: the measurement tests, the layout and its extraction, then `signoff run` on
-every configuration in `signoff/` (the generator, the drawn core and the crossed corners), then the
-pending list.
+The generator at the typical corner (the trim search, the hop sequence and the prescaler check on the
+extracted oscillators and core, about 4 CPU-minutes):
+
+    make setup top
+
+The tests, which CI runs (`.ci/run`): the measurement tests, the layouts and their extractions, then
+`signoff run` on every configuration in `signoff/`, then the pending list:
 
     make setup test
 
-The run at commit e9ca5d2 took 22 minutes 10 seconds on this machine's 8 cores and 131.8 CPU-minutes
-(user and system time of `time bash .ci/run`), so a machine with 2 cores needs about 66 minutes.
+@@CPU@@
 
 | Target | What it does |
 |---|---|
 | `make top` | the whole generator at the typical corner (trim search, hop sequence, prescaler check) |
-| `make layout`, `make extract` | the drawn core into `build/layout`, and its merged extraction into `build/extracted` |
+| `make layout`, `make extract` | the drawn core and oscillator into `build/layout`, and their merged extractions into `build/extracted` |
 | `make crossed` | each block's shortest bench at the crossed corners, into `doc/crossed_corners.rst` |
 | `make op` | the operating point of every current source at every corner, into `doc/operating_point.rst` |
-| `make plots` | the datasheet's curves: `doc/hop.png`, `doc/spectrum.png`, `doc/frequency_code.png`, `doc/calibration.png` and `doc/hopcore.png` |
+| `make plots` | the datasheet's curves: `doc/hop.png`, `doc/spectrum.png`, `doc/frequency_code.png` and `doc/calibration.png`, and the layouts `doc/hopcore.png` and `doc/lcvco.png` |
 | `make noise` | the phase noise estimate of the three oscillators at every corner |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| circuits | one block a file, hand-written SPICE; `hopcore.spice` is the drawn core, `hopgen.spice` wires the generator |
+| circuits | one block a file, hand-written SPICE; `hopcore.spice` is the drawn core, `hopgen.spice` wires the generator with the estimated leads and the well junctions |
 | logic | the calibration logic, `hopcal.sv` |
 | model | the real-number model, `hopgen_model.sv` |
 | flow | the OpenROAD flow settings and timing scripts for hopcal |
-| layout | the Magic script that draws the core |
+| layout | the Magic scripts that draw the core and the oscillator, and their shared drawing procedures |
 | benches | ngspice decks, the logic and model testbenches, and the Python measurements that the benches run |
 | signoff | the signoff configurations, the locked limits and the pending list |
 | tests | tests of the measurements and scripts, with their inputs in `tests/cases` and the planted faults in `tests/faults` |
