@@ -63,12 +63,12 @@ let vth_m1 = @m.xtb.xgen.xcore.xsw1.xm1_p.msky130_fd_pr__nfet_01v8_lvt[vth]
 * Signal swing eats into that headroom, so the least tail and sink voltage over a
 * settled window and the switch overdrive at the peak of its channel come from a
 * short transient with band 1 running.
-save v(lo_p) v(lo_n) v(xtb.xgen.xcore.xcomb.tail1) v(xtb.xgen.xcore.xsw1.sw_p) v(xtb.xgen.xcore.xsw1.gate1_p) v(xtb.xgen.xvco1.tail)
+save v(lo_p) v(lo_n) v(xtb.xgen.xcore.xcomb.tail1) v(xtb.xgen.xcore.xsw1.sw_p) v(xtb.xgen.xcore.xsw1.gate1_p) v(xtb.xgen.vtail1)
 tran 2p 8n 0 2p
 meas tran lo_trough min v(lo_p) from=6n to=8n
 meas tran lo_mean avg v(lo_p) from=6n to=8n
 meas tran comb_tail_least min v(xtb.xgen.xcore.xcomb.tail1) from=6n to=8n
-meas tran vco_tail_least min v(xtb.xgen.xvco1.tail) from=6n to=8n
+meas tran vco_tail_least min v(xtb.xgen.vtail1) from=6n to=8n
 meas tran channel_peak max v(xtb.xgen.xcore.xsw1.sw_p) from=6n to=8n
 meas tran gate_on min v(xtb.xgen.xcore.xsw1.gate1_p) from=6n to=8n
 let overdrive_at_peak = gate_on - channel_peak - op1.vth_m1

@@ -13,9 +13,10 @@ xpair_p tank_p tank_n tail tail sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96
 xpair_n tank_n tank_p tail tail sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
 * tail
-* 144 um for about 4.7 mA at tt from nb_vco's 30 uA/um. The tank swing is current-limited at 1.62 V and 85 C, and the
-* buffer's swing there follows it. The tail drain sits near 0.9 V, well above the
-* reference diode, so the mirror gives a little more than its ratio.
+* 144 um for about 4.4 mA at tt from nb_vco's 30 uA/um. The tank swing is
+* current-limited at 1.62 V and 85 C, and the buffer's swing there follows it. The
+* tail drain sits near 0.9 V, well above the reference diode, so the mirror gives a
+* little more than its ratio.
 xtail tail nb_vco vss vss sky130_fd_pr__nfet_01v8 w=144 l=0.5 nf=16 ad=20.88 as=23.49 pd=148.64 ps=167.22
 
 * fixed cap

@@ -175,12 +175,14 @@ all three codes at 13 and cal_fault high.
 Electrical characteristics
 --------------------------
 
-Every row of the specification, from one ``make test`` (CI) run on a clean clone of commit e9ca5d2. The
+Every row of the specification, from one ``make test`` (CI) run on a clean clone of commit 3cbaf8c. The
 worst figure is over the four corners of the specification (tt, ss_cold: ss at 1.62 V and -40 C with
 high resistors and caps, ss_hot: the same at 85 C, ff_cold: ff at 1.98 V and -40 C with low resistors
 and caps), with 8 fixed-seed mismatch samples at tt where a row asks for them. The typical figure is
-at tt. Extracted core means that the switches, the combiner and the follower are simulated from the
-drawn core's extraction and the rest from schematic transistors; model means the real-number model.
+at tt. Extracted oscillators and core means that the three oscillators, the switches, the combiner and
+the follower are simulated from their drawn cells' extractions, with their wells' junctions, and the bias
+and the prescaler from schematic transistors with estimated wire loads; model means the real-number
+model.
 
 .. list-table::
    :header-rows: 1
@@ -193,136 +195,148 @@ drawn core's extraction and the rest from schematic transistors; model means the
      - Source
    * - Carrier error at the output after the trim search, whole circuit
      - 1.0% max
-     - 0.26%
-     - 0.37%
-     - ss_cold
-     - extracted core
+     - 0.04%
+     - 0.38%
+     - ss_hot
+     - extracted oscillators and core
    * - Carrier error after calibration
      - 1.0% max
-     - 0.17%
-     - 0.42%
-     - ss_cold
+     - 0.11%
+     - 0.32%
+     - ss_hot
      - model
    * - Carrier error before calibration, at code 13 (reported)
      -
-     - 0.44%
-     - 6.06%
-     - ss_hot
-     - extracted core
+     - 0.04%
+     - 6.08%
+     - ff_cold
+     - extracted oscillators and core
    * - Carrier drift over -40 to 85 C after a start-up calibration (reported)
      -
-     - 0.20%
-     - 0.39%
+     - 0.18%
+     - 0.32%
      - ss_hot
-     - extracted core
+     - extracted oscillators and core
    * - Calibration time from reset
      - 80 us max
      - 72.3 us
      - 72.3 us
      - every corner
      - model
-   * - Largest step between adjacent codes
+   * - Largest step between adjacent codes, whole generator
      - 1.0% max
-     - 0.70%
-     - 0.74%
-     - ss_cold
-     - extracted core
+     - 0.76%
+     - 0.78%
+     - ss_hot
+     - extracted oscillators and core
+   * - Largest step between adjacent codes, oscillator alone (bank bench)
+     - 1.0% max
+     -
+     - 0.79%
+     - ss_hot
+     - extracted oscillator
    * - Model frequency against the transistors, every code
      - 0.5% max
-     - 0.05%
-     - 0.17%
-     - ss_hot
+     - 0.16%
+     - 0.19%
+     - ss_cold
      - model
    * - Hop amplitude error 2 ns after the select edge
      - 10% max
-     - 0.30%
-     - 0.50%
-     - ss_hot
-     - extracted core
+     - 0.36%
+     - 0.75%
+     - ss_cold
+     - extracted oscillators and core
    * - Hop period error 2 ns after the select edge
      - 2% max
-     - 0.24%
-     - 0.24%
-     - tt
-     - extracted core
+     - 0.21%
+     - 0.52%
+     - ss_cold
+     - extracted oscillators and core
    * - Hop amplitude error 1 ns after the select edge (stretch)
      - 10% max
-     - 2.53%
-     - 2.53%
-     - tt
-     - extracted core
+     - 1.72%
+     - 5.86%
+     - ss_hot
+     - extracted oscillators and core
    * - Hop period error 1 ns after the select edge (stretch, missed)
      - 2% max
-     - 1.43%
-     - 2.15%
-     - ss_cold
-     - extracted core
+     - 1.24%
+     - 2.07%
+     - ss_hot
+     - extracted oscillators and core
    * - Differential output swing, least of the three bands
      - 300 mV pp min
-     - 488 mV pp
-     - 420 mV pp
+     - 528 mV pp
+     - 437 mV pp
      - ss_hot
-     - extracted core
+     - extracted oscillators and core
    * - Unselected carrier at the output
      - -25 dBc max (-35 stretch)
-     - -51.8 dBc
-     - -46.7 dBc
-     - ss_cold
-     - extracted core
+     - -52.1 dBc
+     - -44.5 dBc
+     - ss_hot
+     - extracted oscillators and core
    * - The same, 8 mismatch samples
      - -25 dBc max
      -
-     - -51.0 dBc
+     - -52.0 dBc
      - tt
-     - extracted core
+     - extracted oscillators and core
    * - Unselected carrier at the core's output, core alone
      - -25 dBc max
      -
-     - -48.5 dBc
+     - -48.2 dBc
      - ss_hot
      - extracted core
    * - Oscillator amplitude change, selected against deselected
      - 5% max
-     - 1.10%
-     - 2.28%
+     - 0.54%
+     - 1.57%
      - ss_hot
-     - extracted core
+     - extracted oscillators and core
    * - The same, 8 mismatch samples
      - 5% max
      -
-     - 1.22%
+     - 0.59%
      - tt
-     - extracted core
+     - extracted oscillators and core
    * - Oscillator start-up, code 31, from 1 mV
      - 30 ns max
-     - 3.5 ns
-     - 4.8 ns
+     - 3.2 ns
+     - 4.5 ns
      - ss_hot
-     - schematic oscillators
+     - extracted oscillators and core
    * - Switch gate time constant
      - 300 ps max
-     - 87 ps
-     - 123 ps
+     - 96 ps
+     - 116 ps
      - ss_cold
-     - extracted core
+     - extracted oscillators and core
    * - Prescaler ratio, 3.0 to 4.94 GHz at 300 mV pp differential
      - 31.9 to 32.1
      - 32.00
-     - 32.00
+     - 31.998 to 32.010
      - every corner
-     - schematic
+     - schematic prescaler
    * - Supply power, prescaler off
      - 60 mW max
-     - 39.4 mW
+     - 42.3 mW
      -
      - tt
-     - extracted core
+     - extracted oscillators and core
    * - Worst voltage across two terminals of a device on a tank, bank, tap or lo node
      - 1.95 V max
-     - 1.68 V
-     - 1.87 V
+     - 1.72 V
+     - 1.86 V
      - ff_cold
-     - extracted core
+     - extracted oscillators and core
+   * - Worst voltage across two terminals of any device, less the higher of 1.95 V and the supply (not met)
+     - 0 V max
+     - +0.13 V
+     - +0.32 V
+     - ff_cold
+     - extracted oscillators and core
    * - Failed checks of the calibration bench
      - 0
      - 0
@@ -335,10 +349,10 @@ drawn core's extraction and the rest from schematic transistors; model means the
      -
      -
      - RTL in Icarus
-   * - Setup and hold slack of hopcal, slow and fast corners with a 5% derate
+   * - Setup and hold slack of hopcal, three corners with a 5% derate
      - 0 ns min
      -
-     - 1.64 ns, 0.10 ns
+     - 0.41 ns, 0.10 ns
      -
      - routed on sky130hd
    * - Routing and antenna violations of hopcal
@@ -348,12 +362,12 @@ drawn core's extraction and the rest from schematic transistors; model means the
      -
      - routed on sky130hd
 
-The trim search of that run found code 12 at tt, 4 at ss_cold and ss_hot, and 23 at ff_cold for all
-three oscillators, and the calibration of the model found 12 at tt for all three, 5, 4 and 4 at
-ss_cold, 4 at ss_hot and 23 at ff_cold. The prescaler divides from 3.0 to 4.94 GHz also at nine crossings that no corner
-holds (ss and ff at the other end of supply and temperature, each process with the opposite resistor
-and cap corner, sf and fs at both ends), and no device exceeds 1.95 V at the four 1.98 V crossings
-(``doc/crossed_corners.rst``).
+The trim search of that run found code 13 at tt for all three oscillators, 4 at ss_cold, 4, 3 and 3 at
+ss_hot, and 25 at ff_cold. The prescaler divides from 3.0 to 4.94 GHz also at nine crossings that no
+corner holds (ss and ff at the other end of supply and temperature, each process with the opposite
+resistor and cap corner, sf and fs at both ends), and no device on a tank, bank, tap or lo node exceeds
+1.95 V at the four 1.98 V crossings (``doc/crossed_corners.rst``). The second ratings row fails there by
+0.29 to 0.32 V, for the reasons given under Operating conditions.
 
 Phase noise
 -----------
@@ -403,8 +417,9 @@ Estimated single-sideband phase noise at 1 MHz offset, at code 13 with all three
 Current of each block
 ---------------------
 
-At tt, from the operating-point run (``make op``, ``doc/operating_point.rst``), made before the
-oscillator was drawn and not run again since, and the prescaler from its bench in the CI run.
+At tt, from the operating-point run (``make op``, schematic transistors, ``doc/operating_point.rst``),
+the whole generator from the CI run's power row (extracted oscillators and core), and the prescaler from
+its bench in the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -412,13 +427,13 @@ oscillator was drawn and not run again since, and the prescaler from its bench i
    * - Block
      - Current (mA)
    * - Each oscillator tail
-     - 3.89
+     - 4.42
    * - Each combiner tail
      - 1.77
    * - Each follower sink (two)
-     - 1.70
-   * - Whole generator, prescaler off (39.4 mW at 1.8 V)
-     - 21.9
+     - 1.71
+   * - Whole generator, prescaler off (42.3 mW at 1.8 V)
+     - 23.5
    * - Prescaler while pre_en is high
      - 8.1
    * - Prescaler while pre_en is low
@@ -496,16 +511,16 @@ Curves
 
 .. figure:: frequency_code.png
 
-   Frequency against code for the three oscillators at tt, ss_hot and ff_cold, transistors (points) and
-   model (lines).
+   Frequency against code for the three oscillators at tt, ss_hot and ff_cold, extracted oscillators
+   and core (points) and model (lines).
 
 .. figure:: hop.png
 
-   A hop from band 3 to band 1 at tt, extracted core.
+   A hop from band 3 to band 1 at tt, extracted oscillators and core.
 
 .. figure:: spectrum.png
 
-   The output spectrum with band 1 selected at tt, extracted core.
+   The output spectrum with band 1 selected at tt, extracted oscillators and core.
 
 .. figure:: calibration.png
 
@@ -515,6 +530,12 @@ Curves
 
    The drawn core: three switches over their combiner columns, the loads and the follower at the right.
 
+.. figure:: lcvco.png
+
+   The drawn oscillator: the tank pins at the top on metal 5, the pair and the fixed capacitor, the bank
+   with bit 4 first, the gate rail's capacitor over the bank resistors, and the bit inverters.
+
 The curves are drawn by ``scripts/plots.py`` (``make plots``) from ``signoff sim`` runs of the top and iso
-benches at tt and of the model bench at tt, ss_hot and ff_cold, with the sources of commit 2126999, and
-the layout picture by ``scripts/layout_png.py`` from ``make layout``.
+benches at tt and of the model bench at tt, ss_hot and ff_cold, on the extracted oscillators and core
+with the sources of commit ec18900, and the layout pictures by ``scripts/layout_png.py`` from
+``make layout``.

@@ -307,12 +307,13 @@ Findings 22 to 35 are its result.
      - The 1 ns period row missed at ss_cold (2.15% against the 2% stretch aim), with no run to its cause.
      - low
      - Per-cycle periods after a hop show the tank settled within 0.7 ns and the switch output's phase
-       still drifting; the row now holds at every corner.
+       still drifting. The stretch row is 2.07% at ss_hot with the stronger oscillator tails, and open.
      - Row hop_period_1ns; the failure note of the miss.
    * - 35
      - Held-out combinations inside the specification's ranges gave a least swing of 345 mV pp against
        420 at the locked corners.
      - low
-     - The drawn oscillator is sized for the whole range, and the swing is read on the extractions.
-     - Row swing; the crossed record.
+     - With the oscillator drawn the crossing ss, 1.62 V, 85 C with low resistors gave 328 mV pp. The
+       oscillator tails take 20% more current, and the whole generator gives 357 mV pp there.
+     - Row swing; the crossed record's whole-generator run at that crossing.
 

@@ -65,7 +65,9 @@ Period 1 ns after a hop over the stretch aim
    0.8% at 1.1 ns, and lo follows it. The phase through the switch drifts as the channel's common mode,
    kicked by the gate edge, recovers through the bias resistors. Which of the other changes since (the
    oscillator's extraction, the pair wells, the estimated leads and bias lines) took it below 2% was not
-   isolated. The row now holds at every corner.
+   isolated. It then held at every corner (1.65% at ss_hot), until the oscillator tails took 20% more
+   current for the swing at the low-resistor hot crossing: the CI run at 3cbaf8c gives 2.07% at ss_hot
+   and 1.56% at ss_cold. The stretch row gates nothing, and the binding 2 ns rows hold with wide margin.
 
 Buffer and bias
 ---------------
@@ -188,7 +190,7 @@ Swing below 300 mV pp at ss, 1.62 V, 85 C with low resistors
 Swing below 345 mV pp at ss, 1.62 V, 85 C with low resistors
    With the oscillators drawn, the whole generator gave 328 mV pp at that crossing (348 before), below
    the 345 mV pp that the held-out combinations left at the locked corners' margin. The tank swing is
-   current-limited there, so the oscillator tails now take 20% more (nb_vco at 30 uA/um, 4.7 mA a tail
+   current-limited there, so the oscillator tails now take 20% more (nb_vco at 30 uA/um, 4.4 mA a tail
    at tt): 342.8 mV pp with 10% more, 358.4 mV pp with 20%. The bias's track sink, which mirrors nb_vco,
    is narrower to keep taking exactly the shift diode's 25 uA. Power at tt rose from 39.5 to 42 mW, and
    the worst tank-side device voltage at ff_cold from 1.76 to 1.86 V. With the larger swing the carriers

@@ -27,75 +27,133 @@ The datasheet, `doc/datasheet.rst`, gives the pins, the operating conditions, ho
 row with its typical and worst figure, the phase noise estimate, the current of each block, the
 measurement definitions and the curves.
 
-Every figure below comes from one run of `make test` (`.ci/run`) on a clean clone at commit e9ca5d2: the
-generator's, the drawn core's and the crossed corners' configurations all ended SIGNOFF PASS. The
-switches, the combiner and the follower are simulated from the extracted core (fingers merged, every
-capacitor kept); the oscillators, the bias and the prescaler are schematic transistors with estimated
-wire loads. The worst corner is named.
+Every figure below comes from one run of `make test` (`.ci/run`) on a clean clone at commit 3cbaf8c, with
+an empty HOME. The drawn core's and the oscillator's configurations ended SIGNOFF PASS, and the
+generator's and the crossed corners' SIGNOFF OPEN, with the second device-ratings row as their only open
+item (below). The oscillators, the switches, the combiner and the follower are simulated from their
+extractions (fingers merged, every capacitor kept, the wells' junctions added); the bias and the prescaler
+are schematic transistors with estimated wire loads. signoff prints "on the schematic" for every row of
+a configuration of kind models, whatever the netlist of its cells. The worst corner is named.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Carrier error after the trim search, whole circuit | at most 1.0% | 0.37% | ss_cold | extracted core |
-| Carrier error at tt alone | at most 1.0% | 0.26% | tt | extracted core |
-| Carrier error after calibration | at most 1.0% | 0.42% | ss_cold | model |
-| Carrier error before calibration, at code 13 (reported) | | 6.06% | ss_hot | extracted core |
-| Carrier drift over -40 to 85 C after calibration (reported) | | 0.39% | ss_hot | extracted core |
+| Carrier error after the trim search, whole circuit | at most 1.0% | 0.38% | ss_hot | extracted oscillators and core |
+| Carrier error at tt alone | at most 1.0% | 0.04% | tt | extracted oscillators and core |
+| Carrier error after calibration | at most 1.0% | 0.32% | ss_hot | model |
+| Carrier error before calibration, at code 13 (reported) | | 6.08% | ff_cold | extracted oscillators and core |
+| Carrier drift over -40 to 85 C after calibration (reported) | | 0.32% | ss_hot | extracted oscillators and core |
 | Calibration time from reset | at most 80 us | 72.3 us | every corner | model |
-| Largest step between adjacent codes | at most 1.0% | 0.74% | ss_cold | extracted core |
-| Model against the transistors, every code | at most 0.5% | 0.17% | ss_hot | model |
-| Hop amplitude error 2 ns after the select edge | at most 10% | 0.50% | ss_hot | extracted core |
-| Hop period error 2 ns after the select edge | at most 2% | 0.24% | tt | extracted core |
-| Hop amplitude error at 1 ns (stretch) | at most 10% | 2.53% | tt | extracted core |
-| Hop period error at 1 ns (stretch, missed) | at most 2% | 2.15% | ss_cold | extracted core |
-| Least output swing | at least 300 mV pp | 420 mV pp | ss_hot | extracted core |
-| Unselected carrier at the output | at most -25 dBc | -46.7 dBc | ss_cold | extracted core |
-| The same, 8 mismatch samples | at most -25 dBc | -51.0 dBc | tt | extracted core |
-| The same, against the stretch limit | at most -35 dBc | -46.7 dBc | ss_cold | extracted core |
-| Unselected carrier, core alone (core bench) | at most -25 dBc | -48.5 dBc | ss_hot | extracted core |
-| Oscillator amplitude change, selected against deselected | at most 5% | 2.28% | ss_hot | extracted core |
-| The same, 8 mismatch samples | at most 5% | 1.22% | tt | extracted core |
-| Oscillator start-up, code 31, 1 mV imbalance | at most 30 ns | 4.8 ns | ss_hot | schematic oscillators |
-| Switch gate time constant | at most 300 ps | 123 ps | ss_cold | extracted core |
-| Prescaler ratio, 3.0 to 4.94 GHz at 300 mV pp differential | 31.9 to 32.1 | 32.00 at all 24 points | every corner | schematic |
-| Power with the prescaler off | at most 60 mW | 39.4 mW | tt | extracted core |
+| Largest step between adjacent codes, whole generator (model bench) | at most 1.0% | 0.78% | ss_hot | extracted oscillators and core |
+| Largest step between adjacent codes, oscillator alone (bank bench) | at most 1.0% | 0.79% | ss_hot | extracted oscillator |
+| Model against the transistors, every code | at most 0.5% | 0.19% | ss_cold | model |
+| Hop amplitude error 2 ns after the select edge | at most 10% | 0.75% | ss_cold | extracted oscillators and core |
+| Hop period error 2 ns after the select edge | at most 2% | 0.52% | ss_cold | extracted oscillators and core |
+| Hop amplitude error at 1 ns (stretch) | at most 10% | 5.86% | ss_hot | extracted oscillators and core |
+| Hop period error at 1 ns (stretch, missed) | at most 2% | 2.07% | ss_hot | extracted oscillators and core |
+| Least output swing | at least 300 mV pp | 437 mV pp | ss_hot | extracted oscillators and core |
+| Unselected carrier at the output | at most -25 dBc | -44.5 dBc | ss_hot | extracted oscillators and core |
+| The same, 8 mismatch samples | at most -25 dBc | -52.0 dBc | tt | extracted oscillators and core |
+| The same, against the stretch limit | at most -35 dBc | -44.5 dBc | ss_hot | extracted oscillators and core |
+| Unselected carrier, core alone (core bench) | at most -25 dBc | -48.2 dBc | ss_hot | extracted core, oscillators for its drive |
+| Oscillator amplitude change, selected against deselected | at most 5% | 1.57% | ss_hot | extracted oscillators and core |
+| The same, 8 mismatch samples | at most 5% | 0.59% | tt | extracted oscillators and core |
+| Oscillator start-up, code 31, 1 mV imbalance | at most 30 ns | 4.5 ns | ss_hot | extracted oscillators and core |
+| Switch gate time constant | at most 300 ps | 116 ps | ss_cold | extracted oscillators and core |
+| Prescaler ratio, 3.0 to 4.94 GHz at 300 mV pp differential | 31.9 to 32.1 | 31.998 to 32.010 at 24 points | every corner | schematic prescaler |
+| Power with the prescaler off | at most 60 mW | 42.3 mW | tt | extracted oscillators and core |
 | Failed checks of the calibration bench | 0 | 0 | | RTL around the model |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
-| hopcal setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 1.64 ns and 0.10 ns | | routed on sky130hd |
+| hopcal setup and hold slack, three corners, 5% derate | at least 0 ns | 0.41 ns and 0.10 ns | | routed on sky130hd |
 | hopcal routing and antenna violations | 0 | 0 | | routed on sky130hd |
-| Worst voltage across two terminals of a device on a tank, bank, tap or lo node (the project's row) | at most 1.95 V | 1.87 V | ff_cold | extracted core |
+| Worst voltage across two terminals of a device on a tank, bank, tap or lo node (project row) | at most 1.95 V | 1.86 V | ff_cold | extracted oscillators and core |
+| Worst voltage across two terminals of any device, less the higher of 1.95 V and the supply (project row, open) | at most 0 V | +0.32 V | ff_cold | extracted oscillators and core |
 
-The one miss is a stretch row, which gates nothing: the period 1 ns after a hop is 2.15% off at ss_cold,
-against the 2% aimed for. A sum of bit capacitances alone left the model 0.49% from the transistors at
-ss_cold, because at 1.62 V the frequency falls with the tank's swing as the bits' switches add their
-loss. The model now carries that with a pull fitted at code 31, and agrees to 0.17%
-(`doc/failures.rst`).
+The trim search found code 13 at tt for all three oscillators, 4 at ss_cold, 4, 3 and 3 at ss_hot, and 25
+at ff_cold, and the prescaler check after pre_en read band 1 within 0.19% at every corner.
 
-The crossed configuration held the prescaler's ratio and tail headroom at all nine crossings and the
-device voltages at the four 1.98 V ones, and passed. The crossed record, `doc/crossed_corners.rst`, was
-made by `make crossed` at commit b103b74, before the combiner pairs were interdigitated, the capacitors
-split into units and the bank re-sized, with 2 ps time steps in place of the 3 ps of CI. At the crossing
-ss, 1.62 V, 85 C with low resistors the whole generator gave 348 mV pp there, and the core bench, whose
-drive is the least tank swing of its supply and temperature at code 13, gave 277 mV pp.
+Two rows are missed. The second device-ratings row of the project, that no device anywhere sees more
+than 1.95 V or its supply, whichever is higher, is open (`signoff/pending`). It holds at ss_cold and ss_hot,
+and fails by 0.13 V at tt and 0.32 V at ff_cold, and by 0.29 to 0.32 V at the four 1.98 V crossings. The
+TSPC stages' dynamic nodes go beyond both rails by the charge that the clocked devices inject as they turn
+off, a bank's on-gates dip 0.26 V below ground when every bit turns on at once, and the idle cal_sel
+inputs dip 0.18 V below ground at each select edge. At 1.98 V the row leaves no room beyond the rails,
+where fast logic edges also overshoot by 50 to 120 mV. Three attempts on the TSPC stage are recorded in
+`doc/failures.rst`. The other miss is a stretch row, which gates nothing: the period 1 ns after a hop is
+2.07% off at ss_hot against the 2% aimed for. It was 1.65% there before the oscillator tails were raised
+by 20% for the swing at the crossing ss, 1.62 V, 85 C with low resistors.
 
-All four planted faults are caught by that run. The input shunt M3 entered with one finger in place of four
-(in the schematic and the layout script alike) fails amplitude_change. The output shunt's gate wired to
-the M3 gate track in the layout script fails LVS. Bank bit 4's capacitors drawn at bit 3's width fail
-bank_step (4.9% at tt). A search step that keeps a bit in the wrong direction fails the calibration
-bench.
+The crossed record, `doc/crossed_corners.rst`, was made by `make crossed` on a clean clone at commit
+ec18900, whose circuits, layouts and benches are those of 3cbaf8c. Every figure held at every crossing
+except the second ratings row (+0.29 to +0.32 V at the 1.98 V crossings and +0.015 V at ss, 1.62 V, -40 C
+with low resistors). The whole generator gave 357 mV pp at ss, 1.62 V, 85 C with low resistors, and the
+core bench 363 mV pp, each at least the 345 mV pp that the held-out combinations left.
 
-The trim search of the same run found codes 12 at tt, 4 at ss_cold and ss_hot and 23 at ff_cold, each the
-same for all three oscillators.
-The operating point of every current source at every corner is in `doc/operating_point.rst` (schematic).
-Two plan figures are missed there: M1's overdrive at the peak of its channel is 0.13 V at ss_cold against
-the 0.3 V that the plan aimed for, and the combiner tails keep 0.101 V of headroom at ss_hot, with no row
-affected.
+All four planted faults are caught. The input shunt M3 entered with one finger in place of four (in the
+schematic and the layout script alike) fails amplitude_change, but only because at tt, ss_cold and
+ss_hot the tank's two deselected readings differ by more than 0.3% and the bench gives no figure; at
+ff_cold it reads 2.23% and passes. The output shunt's gate wired to the M3 gate track in the layout script
+fails LVS. Bank bit 4's capacitors drawn at bit 3's width (in the layout script and the schematic) fail
+bank_step in the generator's model bench (4.8 to 5.3%) and on the oscillator's bank bench. A search step
+that keeps a bit in the wrong direction fails the calibration bench.
+
+The operating point of every current source at every corner is in `doc/operating_point.rst`, made by
+`make op` on schematic transistors at commit 3cbaf8c with the op bench's tail probe mended. Two plan figures
+are missed there, with no row affected: M1's overdrive at the peak of its channel is 0.02 V at ss_cold
+against the 0.3 V that the plan aimed for (0.13 V before the oscillator tails were raised), and the
+combiner tails keep 0.101 V of headroom at ss_hot.
 
 ![Hop from band 3 to band 1](doc/hop.png)
 
 ![Output spectrum with band 1 selected](doc/spectrum.png)
 
 The plots are drawn by `scripts/plots.py` (`make plots`) from the top and iso benches at tt and the model
-bench at tt, ss_hot and ff_cold, with the core from its extraction. The datasheet holds the others.
+bench at tt, ss_hot and ff_cold, on the extracted oscillators and core, at commit ec18900. The datasheet
+holds the others.
+
+## Running it
+
+The project needs the sky130A PDK under `$PDK_ROOT`, ngspice 45, Magic, Netgen, Icarus Verilog, Yosys,
+OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3 with pip, GNU make, patch and `signoff`, the
+project's sign-off command, which is installed on the design machines. Its last line is the verdict, and
+only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list
+(`signoff/pending`). `make setup` installs the Python packages of `requirements.txt`.
+
+The generator at the typical corner (the trim search, the hop sequence and the prescaler check on the
+extracted oscillators and core, about 4 CPU-minutes):
+
+    make setup top
+
+The tests, which CI runs (`.ci/run`): the measurement tests, the layouts and their extractions, then
+`signoff run` on every configuration in `signoff/`, then the pending list:
+
+    make setup test
+
+The run at commit 3cbaf8c took 15 minutes 1 second on this machine's 8 cores and 89.0 CPU-minutes (user
+and system time of `time bash .ci/run`), so a machine with 2 cores needs about 45 minutes. `make
+signoff` prints each configuration's own time:
+
+| Configuration | On the clock | CPU (user and system) | What it runs |
+|---|---|---|---|
+| hopgen | 11 min 44 s | 74.4 min | every locked row of the generator at 4 corners, 8 mismatch samples for two rows, and three faults |
+| lcvco | 1 min 11 s | 6.9 min | DRC, LVS, the bank bench at 4 corners, and its fault |
+| crossed | 1 min 7 s | 4.9 min | the prescaler at 9 crossings and 2 frequencies, the stress bench at 4 |
+| hopcore | 44 s | 2.4 min | DRC, LVS, the core bench at 4 corners, and its fault |
+
+The measurement tests, the setup and the two layouts with their extractions take the other 0.4 CPU-minutes.
+The longest single runs, each measured by `signoff sim` at one corner on this machine with the present
+design: the top bench 3.2 to 3.8 CPU-minutes a corner (trim search and hop sequence, serial), the flow
+2.8, the iso bench 0.9 a run (4 corners and 8 samples), the stress bench 0.8 to 0.9, the model bench 0.9
+(two ngspice runs side by side), the bank bench 0.8, the core bench 0.7, the calibration bench 0.6 and the
+osc bench 0.6 a run (4 corners and 8 samples).
+
+| Target | What it does |
+|---|---|
+| `make top` | the whole generator at the typical corner (trim search, hop sequence, prescaler check) |
+| `make layout`, `make extract` | the drawn core and oscillator into `build/layout`, and their merged extractions into `build/extracted` |
+| `make crossed` | each block's shortest bench at the crossed corners, into `doc/crossed_corners.rst` |
+| `make op` | the operating point of every current source at every corner, into `doc/operating_point.rst` |
+| `make plots` | the datasheet's curves: `doc/hop.png`, `doc/spectrum.png`, `doc/frequency_code.png` and `doc/calibration.png`, and the layouts `doc/hopcore.png` and `doc/lcvco.png` |
+| `make noise` | the phase noise estimate of the three oscillators at every corner |
 
 ## The model and the calibration logic
 
@@ -190,36 +248,7 @@ and fs at both ends) and writes `doc/crossed_corners.rst`, failures too. The cas
 there and were mended are rows of `signoff/crossed.toml`, which CI runs: the prescaler's ratio and its
 first divider's tail headroom at all nine, and the device voltages at the four 1.98 V crossings. The
 whole generator is too long for CI at a crossing, so it runs once in the record, at ss, 1.62 V, 85 C with
-low resistors, where its swing is least. @@CROSSED@@
-
-## Running it
-
-The project needs the sky130A PDK under `$PDK_ROOT`, ngspice 45, Magic, Netgen, Icarus Verilog, Yosys,
-OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3 with pip, GNU make, patch and `signoff`, the
-project's sign-off command, which is installed on the design machines. Its last line is the verdict, and
-only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list
-(`signoff/pending`). `make setup` installs the Python packages of `requirements.txt`.
-
-The generator at the typical corner (the trim search, the hop sequence and the prescaler check on the
-extracted oscillators and core, about 4 CPU-minutes):
-
-    make setup top
-
-The tests, which CI runs (`.ci/run`): the measurement tests, the layouts and their extractions, then
-`signoff run` on every configuration in `signoff/`, then the pending list:
-
-    make setup test
-
-@@CPU@@
-
-| Target | What it does |
-|---|---|
-| `make top` | the whole generator at the typical corner (trim search, hop sequence, prescaler check) |
-| `make layout`, `make extract` | the drawn core and oscillator into `build/layout`, and their merged extractions into `build/extracted` |
-| `make crossed` | each block's shortest bench at the crossed corners, into `doc/crossed_corners.rst` |
-| `make op` | the operating point of every current source at every corner, into `doc/operating_point.rst` |
-| `make plots` | the datasheet's curves: `doc/hop.png`, `doc/spectrum.png`, `doc/frequency_code.png` and `doc/calibration.png`, and the layouts `doc/hopcore.png` and `doc/lcvco.png` |
-| `make noise` | the phase noise estimate of the three oscillators at every corner |
+low resistors, where its swing is least.
 
 ## Layout of the project
 
