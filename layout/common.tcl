@@ -303,6 +303,29 @@ proc body_well {x1 y1 x2 y2 side chan net x {margin 1.5}} {
     dpin $chan $net $x $ty
 }
 
+# Gate pads of one row of an interdigitated pair with a dummy finger at each end: the odd fingers at
+# the top, the even ones at the bottom. Units of two fingers alternate between the halves; p pads run
+# up to y_p on metal1 and n pads to a via at y_n. The dummies tie to the ring on local interconnect.
+# Returns the pads' x of each half.
+proc gate_pads {fingers last row y_pad y_n y_p rt rb} {
+    set ends [dict create p {} n {}]
+    for {set f [expr {$row eq "top" ? 1 : 0}]} {$f <= $last} {incr f 2} {
+        set fx [lindex $fingers $f]
+        if {$f == 0 || $f == $last} {
+            set edge [expr {$row eq "top" ? $rt - 0.1 : $rb + 0.1}]
+            rect locali [expr {$fx - 0.165}] [expr {min($y_pad, $edge)}] [expr {$fx + 0.165}] [expr {max($y_pad, $edge)}]
+            rect metal1 [expr {$fx - 0.145}] [expr {min($y_pad, $edge)}] [expr {$fx + 0.145}] [expr {max($y_pad, $edge)}]
+            continue
+        }
+        set half [expr {(($f - 1) / 2) % 2 == 0 ? "p" : "n"}]
+        set to [expr {$half eq "p" ? $y_p : $y_n}]
+        rect metal1 [expr {$fx - 0.115}] [expr {min($y_pad, $to)}] [expr {$fx + 0.115}] [expr {max($y_pad, $to)}]
+        if {$half eq "n"} { via1_at $fx $to }
+        dict lappend ends $half $fx
+    }
+    return $ends
+}
+
 proc ring_box {dev} {
     return [list [dict get $dev rl] [dict get $dev rb] [dict get $dev rr] [dict get $dev rt]]
 }

@@ -278,22 +278,7 @@ proc pair_row {use w nf x y b} {
     set last [expr {2 * $nf + 1}]
     dict for {row ys} $rows {
         lassign $ys y_pad y_n y_p
-        set ends [dict create p {} n {}]
-        for {set f [expr {$row eq "top" ? 1 : 0}]} {$f <= $last} {incr f 2} {
-            set fx [lindex $fingers $f]
-            if {$f == 0 || $f == $last} {
-                # dummy gate to the ring on local interconnect
-                set edge [expr {$row eq "top" ? $rt - 0.1 : $rb + 0.1}]
-                rect locali [expr {$fx - 0.165}] [expr {min($y_pad, $edge)}] [expr {$fx + 0.165}] [expr {max($y_pad, $edge)}]
-                rect metal1 [expr {$fx - 0.145}] [expr {min($y_pad, $edge)}] [expr {$fx + 0.145}] [expr {max($y_pad, $edge)}]
-                continue
-            }
-            set half [expr {(($f - 1) / 2) % 2 == 0 ? "p" : "n"}]
-            set to [expr {$half eq "p" ? $y_p : $y_n}]
-            rect metal1 [expr {$fx - 0.115}] [expr {min($y_pad, $to)}] [expr {$fx + 0.115}] [expr {max($y_pad, $to)}]
-            if {$half eq "n"} { via1_at $fx $to }
-            dict lappend ends $half $fx
-        }
+        set ends [gate_pads $fingers $last $row $y_pad $y_n $y_p $rt $rb]
         rect metal1 [expr {$rl - 0.68}] [expr {$y_p - 0.15}] [expr {[lindex [dict get $ends p] end] + 0.115}] [expr {$y_p + 0.15}]
         via1_at [expr {$rr + 0.55}] $y_n
         rect metal2 [expr {[lindex [dict get $ends n] 0] - 0.13}] [expr {$y_n - 0.19}] [expr {$rr + 0.68}] [expr {$y_n + 0.19}]
