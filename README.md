@@ -142,9 +142,8 @@ signoff` prints each configuration's own time:
 The measurement tests, the setup and the two layouts with their extractions take the other 0.4 CPU-minutes. A
 last run on a clean clone of commit 6c73c7d, which changes only the layout scripts' shared procedure
 (its GDS XOR is empty), the fault patches' offsets, two rows' descriptions and the docs, gave the same
-figure in every row, in
-16 minutes 24 seconds and 97.2 CPU-minutes (hopgen 79.7, lcvco 9.0, crossed 5.8, hopcore 2.4): the CPU
-time varies with the machine's load.
+figure in every row, in 16 minutes 24 seconds and 97.2 CPU-minutes (hopgen 79.7, lcvco 9.0, crossed 5.8,
+hopcore 2.4): the CPU time varies with the machine's load.
 The longest single runs, each measured by `signoff sim` at one corner on this machine with the present
 design: the top bench 3.2 to 3.8 CPU-minutes a corner (trim search and hop sequence, serial), the flow
 2.8, the iso bench 0.9 a run (4 corners and 8 samples), the stress bench 0.8 to 0.9, the model bench 0.9
