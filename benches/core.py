@@ -1,7 +1,6 @@
 """Core bench: the drawn core fed with its own oscillators' swing at this corner, each band selected in turn."""
 
 import os
-import re
 import sys
 
 import numpy
@@ -45,19 +44,6 @@ DRIVE_TOLERANCE = 0.005
 
 # decks
 
-def coil_lines(path=os.path.join(ROOT, "circuits", "hopgen.spice")):
-    """The generator's coil instances, which the oscillator run copies."""
-    found = {}
-    with open(path) as stream:
-        for line in stream:
-            match = re.match(r"\s*xcoil(\d)\s+tank\1_p\s+tank\1_n\s+vdd\s+coil\s", line)
-            if match:
-                found[int(match.group(1))] = line.strip()
-    if sorted(found) != list(BANDS):
-        raise waves.MeasureError(f"{path}: coils found for bands {sorted(found)}, not 1 to 3")
-    return [found[band] for band in BANDS]
-
-
 def common_lines(title, environment):
     return [f"* {title}", f'.include "{environment["SIGNOFF_HEADER"]}"', f'.include "{environment["SIGNOFF_NETLIST"]}"',
             f'.include "{ROOT}/circuits/hopgen.spice"', f'.include "{ROOT}/circuits/bias.spice"',
@@ -74,7 +60,8 @@ def oscillator_deck(environment):
         raise waves.MeasureError(f"no {OSCILLATOR}: the oscillator is not extracted")
     lines = common_lines("core bench: the oscillators at the reset code, every band selected", environment)
     lines.append(f'.include "{OSCILLATOR}"')
-    lines += coil_lines()
+    coils = model.coils()
+    lines += [coils[band][0] for band in BANDS]
     for band in BANDS:
         bits = " ".join(f"code{band}_{bit}" for bit in range(5))
         lines.append(f"xvco{band} vdd 0 tank{band}_p tank{band}_n vtail{band} nb_vco {bits} lcvco")

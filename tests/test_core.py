@@ -140,7 +140,7 @@ def test_short_oscillator_run_fails():
 
 
 def test_coils_come_from_the_generator():
-    lines = core.coil_lines()
-    assert [line.split()[0] for line in lines] == ["xcoil1", "xcoil2", "xcoil3"]
+    coils = core.model.coils()
+    assert [coils[band][0].split()[0] for band in core.BANDS] == ["xcoil1", "xcoil2", "xcoil3"]
     with pytest.raises(waves.MeasureError):
-        core.coil_lines(os.path.join(CASES, "model_two_coils.spice"))
+        core.model.coils(os.path.join(CASES, "model_two_coils.spice"))
