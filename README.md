@@ -139,11 +139,12 @@ signoff` prints each configuration's own time:
 | crossed | 1 min 7 s | 4.9 min | the prescaler at 9 crossings and 2 frequencies, the stress bench at 4 |
 | hopcore | 44 s | 2.4 min | DRC, LVS, the core bench at 4 corners, and its fault |
 
-The measurement tests, the setup and the two layouts with their extractions take the other 0.4 CPU-minutes. A
-last run on a clean clone of commit 6c73c7d, which changes only the layout scripts' shared procedure
-(its GDS XOR is empty), the fault patches' offsets, two rows' descriptions and the docs, gave the same
-figure in every row, in 16 minutes 24 seconds and 97.2 CPU-minutes (hopgen 79.7, lcvco 9.0, crossed 5.8,
-hopcore 2.4): the CPU time varies with the machine's load.
+The measurement tests, the setup and the two layouts with their extractions take the other 0.4 CPU-minutes.
+Two later runs on clean clones gave the same figure in every row: at commit 6c73c7d (the layout scripts'
+shared gate-pad procedure, whose GDS XOR is empty, the fault patches' offsets, two rows' descriptions and
+the docs) in 16 minutes 24 seconds and 97.2 CPU-minutes, and at commit 033e331 (the core bench's coil
+lines from the model bench) in 15 minutes 55 seconds and 94.1 CPU-minutes (hopgen 78.2, lcvco 7.0,
+crossed 5.4, hopcore 3.2). The CPU time varies with the machine's load.
 The longest single runs, each measured by `signoff sim` at one corner on this machine with the present
 design: the top bench 3.2 to 3.8 CPU-minutes a corner (trim search and hop sequence, serial), the flow
 2.8, the iso bench 0.9 a run (4 corners and 8 samples), the stress bench 0.8 to 0.9, the model bench 0.9
