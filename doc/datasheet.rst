@@ -74,7 +74,7 @@ Pins
      - digital
      - in
      - 0 to vdd
-     - a rising edge restarts calibration
+     - a rising edge restarts calibration. Hold recal high for at least two ref_clk cycles.
    * - lo_p, lo_n
      - analog
      - out
@@ -161,11 +161,12 @@ The radio selects a band by raising exactly one of sel1 to sel3, and must hold a
 cal_busy is high (the switch drivers ignore them then anyway). A hop is an exchange of selects, and the
 carrier settles within 2 ns of the new select's edge.
 
-A rising edge on recal restarts calibration from band 1 at once. The counter is cleared before every
-window, so a count still in flight is dropped and never taken as a result of the new run. cal_fault
-rises when a band's end code misses its target by more than 1% (more than 4, 4 and 5 counts), which
-means that the bank cannot reach that carrier at this corner. The code is then left at the end of the
-range nearest the carrier.
+recal is sampled on ref_clk, so it must stay high for at least two reference cycles, and a shorter pulse
+can be lost. Calibration then restarts from band 1. The counter is cleared before every window, so a
+count still in flight is dropped and never taken as a result of the new run. cal_fault rises when a
+band's end code misses its target by more than 1% (more than 4, 4 and 5 counts), which means that the
+bank cannot reach that carrier at this corner. The code is then left at the end of the range nearest the
+carrier.
 
 cal_fault also rises when a band's count has not come back 64 reference cycles after its window
 closed, as with a prescaler that is stopped or never started. That band keeps code 13 and calibration

@@ -200,7 +200,7 @@ Review of the landed specification
 The landing that built the whole specification was read again by kind (benches and measurements,
 circuits, logic with its model and flow), with short reruns of what reading could not settle and the
 locked rows run at six held-out combinations inside the specification's ranges with 24 mismatch samples.
-Findings 22 to 35 are its result.
+Findings 22 to 35 are its result, and finding 36 was raised after the oscillator was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -316,4 +316,9 @@ Findings 22 to 35 are its result.
      - With the oscillator drawn the crossing ss, 1.62 V, 85 C with low resistors gave 328 mV pp. The
        oscillator tails take 20% more current, and the whole generator gives 357 mV pp there.
      - Row swing; the crossed record's whole-generator run at that crossing.
-
+   * - 36
+     - A recal pulse that no rising ref_clk edge samples is lost, and the datasheet said that any rising
+       edge restarts calibration.
+     - low
+     - The datasheet asks for recal high for at least two ref_clk cycles.
+     - Datasheet. No bench drives a short pulse.
